@@ -1,0 +1,117 @@
+* cell array of one section: 12 data cells, 6 dummy cells and the sub-bitline switches
+
+.subckt dram_cell BL WL SN VSS lacc=0.7
+* access device: thick oxide so the word line can sit at VPP and write a full VDD
+* l=0.7 from the droop-against-clip sweep; storage side is the smallest contacted diffusion
+xaccess BL WL SN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l={lacc} ad=0.256 as=0.256 pd=2.06 ps=2.06
+* 3.7 um plate: 29.6 fF typical, 25.1 fF at cap low
+xstore SN VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+.ends dram_cell
+
+.subckt tgate A B EN ENB VDD VSS
+* minimum devices keep the sub-bitline junctions small
+xn A EN B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xp A ENB B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends tgate
+
+.subckt tgate_half A VDD VSS
+* dummy half: the junctions of one switch terminal, gates held off
+xn A VSS A VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+xp A VDD A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+.ends tgate_half
+
+.subckt cell_array WL0 WL1 WL2 WL3 RW0 RW1 GW0 GW1
++ GEN GENB REF0 REF0B REF1 REF1B SWT0 SWT0B SWT1 SWT1B ISO ISOB
++ VDC_T VDC_M VDC_B
++ BT0 BT1 BM0 BM1 BB0 BB1 ET0 ET1 EM0 EM1 EB0 EB1
++ AT0 AT1 AM0 AM1 AB0 AB1 VDD VSS
+
+* data cells, even rows on true lines
+xc0t BT0 WL0 st0t VSS dram_cell
+xc0m BM0 WL0 sm0t VSS dram_cell
+xc0b BB0 WL0 sb0t VSS dram_cell
+xc2t BT0 WL2 st2t VSS dram_cell
+xc2m BM0 WL2 sm2t VSS dram_cell
+xc2b BB0 WL2 sb2t VSS dram_cell
+
+* data cells, odd rows on complement lines
+xc1t BT1 WL1 st1c VSS dram_cell
+xc1m BM1 WL1 sm1c VSS dram_cell
+xc1b BB1 WL1 sb1c VSS dram_cell
+xc3t BT1 WL3 st3c VSS dram_cell
+xc3m BM1 WL3 sm3c VSS dram_cell
+xc3b BB1 WL3 sb3c VSS dram_cell
+
+* reference cells on column M
+xrw0 BM0 RW0 srw0 VSS dram_cell
+xrw1 BM1 RW1 srw1 VSS dram_cell
+
+* generate cells on columns T and B
+xgw0t BT0 GW0 sgw0t VSS dram_cell
+xgw0b BB0 GW0 sgw0b VSS dram_cell
+xgw1t BT1 GW1 sgw1t VSS dram_cell
+xgw1b BB1 GW1 sgw1b VSS dram_cell
+
+* generate switches to the section's VDC
+xgt0 BT0 VDC_T GEN GENB VDD VSS tgate
+xgt1 BT1 VDC_T GEN GENB VDD VSS tgate
+xgm0 BM0 VDC_M GEN GENB VDD VSS tgate
+xgm1 BM1 VDC_M GEN GENB VDD VSS tgate
+xgb0 BB0 VDC_B GEN GENB VDD VSS tgate
+xgb1 BB1 VDC_B GEN GENB VDD VSS tgate
+
+* vertical switches across the section
+xr0tm BT0 BM0 REF0 REF0B VDD VSS tgate
+xr0mb BM0 BB0 REF0 REF0B VDD VSS tgate
+xr1tm BT1 BM1 REF1 REF1B VDD VSS tgate
+xr1mb BM1 BB1 REF1 REF1B VDD VSS tgate
+* column M carries two vertical switch terminals, so T and B get one dummy half each
+xr0dt BT0 VDD VSS tgate_half
+xr0db BB0 VDD VSS tgate_half
+xr1dt BT1 VDD VSS tgate_half
+xr1db BB1 VDD VSS tgate_half
+
+* horizontal switches on the east side
+xst0 BT0 ET0 SWT0 SWT0B VDD VSS tgate
+xsm0 BM0 EM0 SWT0 SWT0B VDD VSS tgate
+xsb0 BB0 EB0 SWT0 SWT0B VDD VSS tgate
+xst1 BT1 ET1 SWT1 SWT1B VDD VSS tgate
+xsm1 BM1 EM1 SWT1 SWT1B VDD VSS tgate
+xsb1 BB1 EB1 SWT1 SWT1B VDD VSS tgate
+
+* isolation to the amplifier nodes
+xit0 BT0 AT0 ISO ISOB VDD VSS tgate
+xit1 BT1 AT1 ISO ISOB VDD VSS tgate
+xim0 BM0 AM0 ISO ISOB VDD VSS tgate
+xim1 BM1 AM1 ISO ISOB VDD VSS tgate
+xib0 BB0 AB0 ISO ISOB VDD VSS tgate
+xib1 BB1 AB1 ISO ISOB VDD VSS tgate
+
+* estimated wire: 40 um of metal 1 a sub-bitline, 15 um to each amplifier
+cwt0 BT0 VSS 4f
+cwt1 BT1 VSS 4f
+cwm0 BM0 VSS 4f
+cwm1 BM1 VSS 4f
+cwb0 BB0 VSS 4f
+cwb1 BB1 VSS 4f
+cwat0 AT0 VSS 1.5f
+cwat1 AT1 VSS 1.5f
+cwam0 AM0 VSS 1.5f
+cwam1 AM1 VSS 1.5f
+cwab0 AB0 VSS 1.5f
+cwab1 AB1 VSS 1.5f
+
+* estimated wire: switch controls across the section, about 30 um each
+cwgen GEN VSS 3f
+cwgenb GENB VSS 3f
+cwref0 REF0 VSS 3f
+cwref0b REF0B VSS 3f
+cwref1 REF1 VSS 3f
+cwref1b REF1B VSS 3f
+cwswt0 SWT0 VSS 3f
+cwswt0b SWT0B VSS 3f
+cwswt1 SWT1 VSS 3f
+cwswt1b SWT1B VSS 3f
+cwiso ISO VSS 3f
+cwisob ISOB VSS 3f
+.ends cell_array

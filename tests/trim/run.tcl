@@ -1,0 +1,174 @@
+# tests of the trim script's search, bisection and result arithmetic; no simulation is run
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. .. tools trim.tcl]
+
+set passed 0
+set failed 0
+
+proc check {name script expected {tolerance {}}} {
+    global passed failed
+    if {[catch {uplevel 1 $script} result]} {
+        puts "FAIL $name: error $result"
+        incr failed
+        return
+    }
+    if {$tolerance eq ""} {
+        set ok [expr {$result eq $expected}]
+    } else {
+        set ok [expr {abs($result - $expected) <= $tolerance}]
+    }
+    if {$ok} {
+        incr passed
+    } else {
+        puts "FAIL $name: got $result, expected $expected"
+        incr failed
+    }
+}
+
+proc check_error {name script pattern} {
+    global passed failed
+    if {[catch {uplevel 1 $script} result] && [string match $pattern $result]} {
+        incr passed
+    } else {
+        puts "FAIL $name: expected an error matching '$pattern', got '$result'"
+        incr failed
+    }
+}
+
+# amplifier model: offset v0 + code*lsb (mV); Q high when the input difference exceeds the offset
+proc model_offset {amplifier code} {
+    lassign $amplifier v0 lsb
+    expr {$v0 + $code * $lsb}
+}
+
+proc run_search {amplifiers} {
+    set state [trim::search_init [dict keys $amplifiers]]
+    for {set i 0} {$i < 4} {incr i} {
+        set decisions [dict create]
+        dict for {name code} [trim::search_codes $state] {
+            dict set decisions $name [expr {[model_offset [dict get $amplifiers $name] $code] < 0}]
+        }
+        set state [trim::search_update $state $decisions]
+    }
+    trim::search_candidates $state
+}
+
+# coupling: measured difference in volts = ratio * amplitude + equalized imbalance;
+# offsets are counted from the equalized state
+proc run_bisection {offsets_mv ratio imbalance_mv range steps} {
+    set windows [dict map {name offset} $offsets_mv {list [expr {-$range}] $range}]
+    set state [trim::bisect_init $windows]
+    for {set i 0} {$i < $steps} {incr i} {
+        set decisions [dict create]
+        set differences [dict create]
+        dict for {name amplitude} [trim::bisect_amplitudes $state] {
+            set difference [expr {$ratio * $amplitude + $imbalance_mv * 1e-3}]
+            dict set differences $name $difference
+            dict set decisions $name [expr {$difference * 1e3 - $imbalance_mv > [dict get $offsets_mv $name]}]
+        }
+        set state [trim::bisect_update $state $decisions $differences]
+    }
+    trim::bisect_offsets $state
+}
+
+# code bits, sign and magnitude
+check "code +5" {trim::code_bits 5} {0 1 0 1}
+check "code -3" {trim::code_bits -3} {1 0 1 1}
+check "code 0" {trim::code_bits 0} {0 0 0 0}
+check "code -7" {trim::code_bits -7} {1 1 1 1}
+check_error "code 8" {trim::code_bits 8} "*outside*"
+check_error "code garbled" {trim::code_bits 2x} "*outside*"
+
+# search: offset -7.3 mV, 2 mV a step, flips between +3 (-1.3 mV) and +4 (+0.7 mV)
+check "search negative offset" {dict get [run_search {A {-7.3 2.0}}] A} {3 4}
+check "search positive offset" {dict get [run_search {A {7.3 2.0}}] A} {-4 -3}
+check "search double step" {dict get [run_search {A {-7.3 4.0}}] A} {1 2}
+check "search near zero" {dict get [run_search {A {0.4 2.0}}] A} {-1 0}
+check "search clamped high" {dict get [run_search {A {-30.0 2.0}}] A} {7 7}
+check "search clamped low" {dict get [run_search {A {30.0 2.0}}] A} {-7 -7}
+check "search independent" {run_search {A {-7.3 2.0} B {7.3 2.0}}} {A {3 4} B {-4 -3}}
+check "first probe is code 0" {trim::search_codes [trim::search_init {A B}]} {A 0 B 0}
+check_error "search missing decision" {trim::search_update [trim::search_init {A B}] {A 1}} "no decision for B"
+
+# bisection: offsets come back in the measured difference, to a quarter millivolt
+check "bisect +3.1 mV" {dict get [run_bisection {A 3.1} 0.1 0.0 0.12 7] A} 3.1 0.25
+check "bisect -3.1 mV" {dict get [run_bisection {A -3.1} 0.1 0.0 0.12 7] A} -3.1 0.25
+check "bisect with imbalance" {dict get [run_bisection {A 3.1} 0.1 0.8 0.12 7] A} 3.1 0.25
+check "bisect with negative imbalance" {dict get [run_bisection {A -2.0} 0.1 -2.6 0.12 7] A} -2.0 0.25
+check "intercept" {trim::intercept {0.0 0.002 0.1 0.012 -0.05 -0.003}} 0.002 1e-9
+check_error "intercept one probe" {trim::intercept {0.1 0.012}} "too few*"
+check "bisect half coupling" {dict get [run_bisection {A 3.1} 0.05 0.0 0.24 8] A} 3.1 0.25
+check "bisect untrimmed" {dict get [run_bisection {A -21.7} 0.1 0.0 0.30 9] A} -21.7 0.25
+check "bisect two amplifiers" {
+    set result [run_bisection {A 2.2 B -5.0} 0.1 0.0 0.12 7]
+    expr {[dict get $result A] - [dict get $result B]}
+} 7.2 0.4
+check "window centre" {
+    lassign [trim::window 4.0 5.0 0.001 0.166] low high
+    expr {($low + $high) / 2}
+} 0.018072 1e-6
+check "window width" {
+    lassign [trim::window -4.0 5.0 -0.002 0.166] low high
+    expr {$high - $low}
+} 0.060241 1e-6
+check "window feeds bisection" {
+    set windows [dict create A [trim::window 4.0 5.0 0.0008 0.1]]
+    set state [trim::bisect_init $windows]
+    for {set i 0} {$i < 6} {incr i} {
+        set differences [dict map {name amplitude} [trim::bisect_amplitudes $state] {expr {0.1 * $amplitude + 0.0008}}]
+        set decisions [dict map {name difference} $differences {expr {$difference * 1e3 - 0.8 > 2.3}}]
+        set state [trim::bisect_update $state $decisions $differences]
+    }
+    dict get [trim::bisect_offsets $state] A
+} 2.3 0.25
+check_error "bisect outside range" {run_bisection {A 20.0} 0.1 0.0 0.12 7} "*outside the bisection range*"
+check_error "bisect not monotonic" {
+    set state [trim::bisect_init {A {-0.1 0.1}}]
+    set state [trim::bisect_update $state {A 1} {A 0.004}]
+    set state [trim::bisect_update $state {A 0} {A 0.006}]
+    set state [trim::bisect_update $state {A 0} {A 0.007}]
+    trim::bisect_offsets $state
+} "*not monotonic*"
+check_error "bisect missing result" {trim::bisect_update [trim::bisect_init {A {-0.1 0.1} B {-0.1 0.1}}] {A 1 B 0} {A 0.001}} "no result for B"
+
+# worst absolute value, in both orders
+check "worst negative last" {trim::worst {1.2 -3.4}} 3.4
+check "worst negative first" {trim::worst {-3.4 1.2}} 3.4
+check "worst positive last" {trim::worst {-1.0 3.5}} 3.5
+check "worst positive first" {trim::worst {3.5 -1.0}} 3.5
+check_error "worst garbled" {trim::worst {1.0 abc}} "not a number*"
+check_error "worst empty" {trim::worst {}} "no values*"
+
+# nearer code of the two candidates
+check "pick upper" {trim::pick 3 -1.5 4 0.7} 4
+check "pick lower" {trim::pick 3 -0.6 4 1.9} 3
+check "pick lower, negative codes" {trim::pick -4 -0.2 -3 2.5} -4
+
+# trim step of a section, clamped amplifiers left out
+check "section step" {
+    trim::section_lsb L {L_T {1 2} L_M {0 1} L_B {7 7} C_T {0 1}} \
+        {L_T -1.0 L_M -2.0 L_B 9.0 C_T -5.0} {L_T 2.0 L_M 1.6 L_B 9.0 C_T 5.0}
+} 3.3 1e-9
+check_error "section step missing" {trim::section_lsb R {L_T {1 2}} {L_T -1.0} {L_T 2.0}} "no trim step*"
+
+# misses beyond 4 mV, either sign
+check "misses" {trim::misses {L_T 1.0 R_T 4.6 C_B -4.2} 4.0} {{miss: R_T residual 4.60 mV} {miss: C_B residual -4.20 mV}}
+check "no misses" {trim::misses {L_T 1.0 R_T -3.9} 4.0} {}
+
+# ngspice output
+check "parse" {trim::parse_results {{ngspice 3 -> echo} {@r q_l_t 1.79} {@r t_l_t 7.2e-01}} {q_l_t t_l_t}} {q_l_t 1.79 t_l_t 7.2e-01}
+check_error "parse missing" {trim::parse_results {{@r q_l_t 1.79}} {q_l_t t_l_t}} "no value for t_l_t*"
+check_error "parse garbled" {trim::parse_results {{@r q_l_t 1.7.9}} {q_l_t}} "garbled*"
+check_error "parse nan" {trim::parse_results {{@r q_l_t nan}} {q_l_t}} "garbled*"
+check_error "parse error line" {trim::parse_results {{Error: no such vector as v(q_l_t).} {@r q_l_t 1.79}} {q_l_t}} "ngspice*"
+check_error "parse failed measure" {trim::parse_results {{ meas tran q_l_t find v(q_l_t) at=74.1n failed!} {@r q_l_t 1.79}} {q_l_t}} "ngspice*"
+
+# control timing: EQ opens one step before isolate, SAE one step after
+check "iso wave" {trim::pwl [dict get $trim::table ISO] 1.8} "pwl(0 1.8 5.0n 1.8 5.1n 0 30.0n 0 30.1n 1.8 60.0n 1.8 60.1n 0)"
+check "eq wave" {trim::pwl [dict get $trim::table EQ] 1.8} "pwl(0 1.8 5.0n 1.8 5.1n 0 30.0n 0 30.1n 1.8 55.0n 1.8 55.1n 0)"
+check "sae wave" {trim::pwl [dict get $trim::table SAE] 1.62} "pwl(0 0 65.0n 0 65.1n 1.62 75.0n 1.62 75.1n 0)"
+check "input step after isolate" {trim::step_points -0.05} {0 0 61.5n 0 61.6n -0.05}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

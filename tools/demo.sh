@@ -1,0 +1,8 @@
+#!/usr/bin/env bash
+# the function pattern at typical: builds the logic, runs the column group, prints every write and read
+set -euo pipefail
+cd "$(dirname "$0")/.."
+tools/install.sh
+make logic
+signoff sim signoff/mldram.toml function --corner tt
+grep -a -o -E '[0-9]+ (cycle [0-9]+ (read|write)|done:)[^R]*' build/signoff/mldram.sim.function/spec/function/tt/run.log

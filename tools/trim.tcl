@@ -1,0 +1,690 @@
+#!/usr/bin/env tclsh
+# Trim search and offset measurement of the nine sense amplifiers of one column group,
+# run as one ngspice session a mismatch sample.
+
+namespace eval trim {
+    variable amplifiers {L_T L_M L_B C_T C_M C_B R_T R_M R_B}
+    variable sections {L C R}
+
+    # step of the control table, and the trim cycle in steps (inclusive ranges)
+    variable step_ns 5.0
+    variable start_ns 5.0
+    variable table {
+        GEN   {{1 1}}
+        RW    {{1 3} {8 12}}
+        GW    {{1 3}}
+        REF0  {{3 10}}
+        REF1  {{3 10}}
+        SWT0  {{5 6}}
+        SWT1  {{5 6}}
+        ISO   {{-1 -1} {5 10}}
+        PRE   {{-1 -1} {5 5}}
+        EQ    {{-1 -1} {5 9}}
+        SAE   {{12 13}}
+    }
+    variable isolate_step 11
+    variable sense_step 12
+    variable read_step 13
+
+    # bench-only input step: applied after isolate, read just before SAE
+    variable step_at_ns 1.5
+    variable coupling_ff 1.0
+    variable edge_ns 0.1
+
+    # measured input difference per volt of step amplitude (tt), and the bisection spans in mV;
+    # each span, divided by two to the power of its step count, is near 0.4 mV
+    variable coupling_ratio 0.166
+    variable candidate_span 5.0
+    variable candidate_steps 4
+    variable corner_span 12.0
+    variable corner_steps 5
+    variable untrimmed_span 50.0
+    variable untrimmed_steps 7
+    variable search_steps 4
+    variable residual_limit_mv 4.0
+    variable tran_step 0.2n
+}
+
+# codes
+
+proc trim::code_bits {code} {
+    if {![string is integer -strict $code] || $code < -7 || $code > 7} {
+        error "trim code $code is outside -7..7"
+    }
+    set magnitude [expr {abs($code)}]
+    list [expr {$code < 0}] [expr {($magnitude >> 2) & 1}] [expr {($magnitude >> 1) & 1}] [expr {$magnitude & 1}]
+}
+
+proc trim::format_code {code} {
+    if {$code > 0} { return "+$code" }
+    return $code
+}
+
+# code search: Q high at zero input means the offset is negative, so the code goes up
+
+proc trim::search_init {names} {
+    set state [dict create]
+    foreach name $names { dict set state $name [list -8 8] }
+    return $state
+}
+
+proc trim::search_codes {state} {
+    set codes [dict create]
+    dict for {name bounds} $state {
+        lassign $bounds low high
+        dict set codes $name [expr {($low + $high) >> 1}]
+    }
+    return $codes
+}
+
+proc trim::search_update {state decisions} {
+    set codes [search_codes $state]
+    dict for {name bounds} $state {
+        lassign $bounds low high
+        if {![dict exists $decisions $name]} { error "no decision for $name" }
+        set middle [dict get $codes $name]
+        if {[dict get $decisions $name]} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+        dict set state $name [list $low $high]
+    }
+    return $state
+}
+
+# the two codes around the flip, clamped to the trim range
+proc trim::search_candidates {state} {
+    set result [dict create]
+    dict for {name bounds} $state {
+        lassign $bounds low high
+        if {$high - $low != 1} { error "search for $name did not converge: $low $high" }
+        dict set result $name [list [expr {max($low, -7)}] [expr {min($high, 7)}]]
+    }
+    return $result
+}
+
+# offset bisection on the step amplitude; each probe records the measured input difference
+
+# windows: amplifier name to {low high} of the step amplitude in volts
+proc trim::bisect_init {windows} {
+    set state [dict create]
+    dict for {name window} $windows {
+        lassign $window low high
+        dict set state $name [dict create low $low high $high dv_low {} dv_high {} probes {}]
+    }
+    return $state
+}
+
+# window of amplitudes that puts the measured difference within target_mv +- span_mv,
+# given the difference at zero amplitude and the coupling ratio
+proc trim::window {target_mv span_mv zero_v ratio} {
+    set center [expr {($target_mv * 1e-3 - $zero_v) / $ratio}]
+    set half [expr {$span_mv * 1e-3 / $ratio}]
+    list [expr {$center - $half}] [expr {$center + $half}]
+}
+
+proc trim::bisect_amplitudes {state} {
+    set result [dict create]
+    dict for {name entry} $state {
+        dict set result $name [expr {([dict get $entry low] + [dict get $entry high]) / 2.0}]
+    }
+    return $result
+}
+
+proc trim::bisect_update {state decisions differences} {
+    set amplitudes [bisect_amplitudes $state]
+    dict for {name entry} $state {
+        foreach table [list $decisions $differences] {
+            if {![dict exists $table $name]} { error "no result for $name" }
+        }
+        set amplitude [dict get $amplitudes $name]
+        set difference [dict get $differences $name]
+        dict lappend entry probes $amplitude $difference
+        if {[dict get $decisions $name]} {
+            dict set entry high $amplitude
+            dict set entry dv_high $difference
+        } else {
+            dict set entry low $amplitude
+            dict set entry dv_low $difference
+        }
+        dict set state $name $entry
+    }
+    return $state
+}
+
+# difference at zero amplitude: intercept of a straight line through the probes
+proc trim::intercept {probes} {
+    set count [expr {[llength $probes] / 2}]
+    if {$count < 2} { error "too few probes for the equalized difference" }
+    set sum_a 0.0; set sum_d 0.0; set sum_aa 0.0; set sum_ad 0.0
+    foreach {amplitude difference} $probes {
+        set sum_a [expr {$sum_a + $amplitude}]
+        set sum_d [expr {$sum_d + $difference}]
+        set sum_aa [expr {$sum_aa + $amplitude * $amplitude}]
+        set sum_ad [expr {$sum_ad + $amplitude * $difference}]
+    }
+    set spread [expr {$count * $sum_aa - $sum_a * $sum_a}]
+    if {$spread <= 0} { error "probes at one amplitude only" }
+    set slope [expr {($count * $sum_ad - $sum_a * $sum_d) / $spread}]
+    expr {($sum_d - $slope * $sum_a) / $count}
+}
+
+# offset in mV from the equalized state: the measured difference midway between the last
+# probes on each side of the flip, less the difference that equalization itself leaves
+proc trim::bisect_offsets {state} {
+    set result [dict create]
+    dict for {name entry} $state {
+        set low [dict get $entry dv_low]
+        set high [dict get $entry dv_high]
+        if {$low eq "" || $high eq ""} {
+            error [format "offset of %s is outside the bisection range (%.4f to %.4f V, last difference %s mV)" \
+                       $name [dict get $entry low] [dict get $entry high] \
+                       [expr {$low eq "" ? "[expr {$high * 1e3}] with Q high" : "[expr {$low * 1e3}] with Q low"}]]
+        }
+        if {$high < $low} {
+            error "decision of $name is not monotonic: [expr {$low * 1e3}] mV low, [expr {$high * 1e3}] mV high"
+        }
+        set equalized [intercept [dict get $entry probes]]
+        dict set result $name [expr {(($low + $high) / 2.0 - $equalized) * 1e3}]
+    }
+    return $result
+}
+
+# results
+
+proc trim::worst {values} {
+    if {[llength $values] == 0} { error "no values to choose the worst from" }
+    set worst 0.0
+    foreach value $values {
+        if {![string is double -strict $value]} { error "not a number: $value" }
+        set worst [expr {max($worst, abs($value))}]
+    }
+    return $worst
+}
+
+proc trim::pick {low offset_low high offset_high} {
+    if {abs($offset_high) <= abs($offset_low)} { return $high }
+    return $low
+}
+
+proc trim::section_of {name} { string index $name 0 }
+
+# mean step of a section's amplifiers; clamped searches (equal candidates) carry no step
+proc trim::section_lsb {section candidates offsets_low offsets_high} {
+    set steps {}
+    dict for {name pair} $candidates {
+        if {[section_of $name] ne $section} continue
+        lassign $pair low high
+        if {$high == $low} continue
+        lappend steps [expr {([dict get $offsets_high $name] - [dict get $offsets_low $name]) / double($high - $low)}]
+    }
+    if {[llength $steps] == 0} { error "no trim step measured in section $section" }
+    expr {[tcl::mathop::+ {*}$steps] / double([llength $steps])}
+}
+
+proc trim::misses {residuals limit} {
+    set lines {}
+    dict for {name value} $residuals {
+        if {abs($value) > $limit} {
+            lappend lines [format "miss: %s residual %.2f mV" $name $value]
+        }
+    }
+    return $lines
+}
+
+# ngspice output: lines "@r NAME VALUE" between markers
+proc trim::parse_results {lines names} {
+    set values [dict create]
+    foreach line $lines {
+        if {[regexp {^\s*Error|simulation\(s\) aborted|failed!|doAnalyses: |No circuit loaded|interrupted} $line]} {
+            error "ngspice: [string trim $line]"
+        }
+        if {[regexp {^@r\s+(\S+)\s+(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "garbled value for $name: $value"
+            }
+            dict set values $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} { error "no value for $name in the ngspice output" }
+    }
+    return $values
+}
+
+# deck
+
+proc trim::node_names {name} {
+    lassign [split $name _] section column
+    set column [string tolower $column]
+    set prefix "xcolumn.x[string tolower $section].xsection"
+    list "$prefix.a${column}0" "$prefix.a${column}1"
+}
+
+proc trim::pwl_points {ranges supply} {
+    variable step_ns
+    variable start_ns
+    variable edge_ns
+    set points [list 0 0]
+    foreach range $ranges {
+        lassign $range first last
+        set on [expr {$start_ns + $first * $step_ns}]
+        set off [expr {$start_ns + ($last + 1) * $step_ns}]
+        if {$on <= 0} {
+            set points [list 0 $supply]
+        } else {
+            lappend points ${on}n 0 [expr {$on + $edge_ns}]n $supply
+        }
+        lappend points ${off}n $supply [expr {$off + $edge_ns}]n 0
+    }
+    return $points
+}
+
+proc trim::pwl {ranges supply} {
+    return "pwl([join [pwl_points $ranges $supply] { }])"
+}
+
+proc trim::step_points {amplitude} {
+    variable start_ns
+    variable step_ns
+    variable isolate_step
+    variable step_at_ns
+    variable edge_ns
+    set on [expr {$start_ns + $isolate_step * $step_ns + $step_at_ns}]
+    list 0 0 ${on}n 0 [expr {$on + $edge_ns}]n $amplitude
+}
+
+# subcircuit text of a file and its includes; files whose subcircuits are all defined already are left out
+proc trim::hierarchy {file definedName} {
+    upvar 1 $definedName defined
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    set own {}
+    foreach {- name} [regexp -all -inline -line {^\s*\.subckt\s+(\S+)} $text] {
+        lappend own [string tolower $name]
+    }
+    set inline [expr {[llength $own] == 0}]
+    foreach name $own {
+        if {[lsearch -exact $defined $name] < 0} { set inline 1 }
+    }
+    if {!$inline} { return "" }
+    lappend defined {*}$own
+    set result ""
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> path]} {
+            append result [hierarchy [file join [file dirname $file] [string trim $path {"'}]] defined]
+        } else {
+            append result $line \n
+        }
+    }
+    return $result
+}
+
+proc trim::defined_subckts {file} {
+    if {$file eq ""} { return {} }
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    set names {}
+    foreach {- name} [regexp -all -inline -line {^\s*\.subckt\s+(\S+)} $text] {
+        lappend names [string tolower $name]
+    }
+    return $names
+}
+
+proc trim::subckt_ports {file name} {
+    set handle [open $file]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\s*\\.subckt\\s+$name\\s+(.*)\$" $line -> ports]} {
+            return [lsearch -all -inline -not -glob [regexp -all -inline {\S+} $ports] *=*]
+        }
+    }
+    error "no subcircuit $name in $file"
+}
+
+proc trim::write_deck {path header netlist root vpp} {
+    variable amplifiers
+    variable table
+    variable start_ns
+    variable step_ns
+    variable isolate_step
+    variable step_at_ns
+    variable edge_ns
+    variable coupling_ff
+
+    set deck "trim: column group trim cycle\n"
+    append deck ".include $header\n"
+    if {$netlist ne ""} { append deck ".include $netlist\n" }
+    set defined [defined_subckts $netlist]
+    foreach cell {cell_array sense_amp precharge wordline_driver control_driver section column_group} {
+        append deck [hierarchy [file join $root design $cell.spice] defined]
+    }
+
+    append deck "\n.option klu bypass=1\n"
+
+    append deck "\n* supplies through their source impedances\n"
+    append deck "v_vdd vdd_src 0 1.8\nrvdd vdd_src VDD 0.5\ncvdd VDD 0 200p\n"
+    append deck "v_vpp vpp_src 0 $vpp\nrvpp vpp_src VPP 5\ncvpp VPP 0 20p\n"
+    append deck "v_vblp vblp_src 0 0.9\nrvblp vblp_src VBLP 20\ncvblp VBLP 0 10p\n"
+    append deck "vss VSS 0 0\n"
+
+    append deck "\n* trim cycle controls, 100 ps edges through 100 ohm\n"
+    set rows [dict create RW {} GW {}]
+    foreach section {L C R} {
+        foreach row {0 1} {
+            dict lappend rows RW ${section}_RW$row
+            dict lappend rows GW ${section}_GW$row
+        }
+    }
+    variable control_pins [dict create]
+    dict for {signal ranges} $table {
+        set wave [pwl $ranges 1.8]
+        set pins [expr {[dict exists $rows $signal] ? [dict get $rows $signal] : [list $signal]}]
+        dict set control_pins $signal $pins
+        foreach pin $pins {
+            append deck "v_$pin ${pin}_src 0 $wave\nr_$pin ${pin}_src $pin 100\n"
+        }
+    }
+    append deck "\n* idle inputs\n"
+    set idle {WE}
+    foreach section {L C R} {
+        foreach row {WL0 WL1 WL2 WL3} { lappend idle ${section}_$row }
+        foreach column {T M B} { lappend idle D_${section}_$column }
+    }
+    foreach pin $idle { append deck "r_$pin $pin VSS 100\n" }
+
+    append deck "\n* trim pins, static levels through the register's output resistance\n"
+    foreach name $amplifiers {
+        foreach bit {3 2 1 0} {
+            append deck "v_TRIM_$name$bit TRIM_$name${bit}_src 0 0\n"
+            append deck "r_TRIM_$name$bit TRIM_$name${bit}_src TRIM_$name$bit 1k\n"
+        }
+    }
+
+    append deck "\n* bench only: differential input step through ${coupling_ff} fF onto the isolated amplifier nodes\n"
+    set wave "pwl([join [step_points 0] { }])"
+    foreach name $amplifiers {
+        lassign [node_names $name] true complement
+        append deck "v_STEPP_$name stepp_${name}_src 0 $wave\n"
+        append deck "v_STEPN_$name stepn_${name}_src 0 $wave\n"
+        append deck "r_STEPP_$name stepp_${name}_src stepp_$name 100\n"
+        append deck "r_STEPN_$name stepn_${name}_src stepn_$name 100\n"
+        append deck "c_STEPP_$name stepp_$name $true ${coupling_ff}f\n"
+        append deck "c_STEPN_$name stepn_$name $complement ${coupling_ff}f\n"
+    }
+
+    append deck "\n* column group; extra supply ports (the drivers' own rail) share VDD\n"
+    set known [list GEN REF0 REF1 SWT0 SWT1 ISO PRE EQ SAE WE VDD VPP VBLP VSS {*}[dict get $rows RW] {*}[dict get $rows GW] {*}$idle]
+    foreach name $amplifiers {
+        lappend known Q_$name
+        foreach bit {3 2 1 0} { lappend known TRIM_$name$bit }
+    }
+    set ports {}
+    foreach port [subckt_ports [file join $root design column_group.spice] column_group] {
+        if {[lsearch -exact $known $port] >= 0} {
+            lappend ports $port
+        } elseif {[string match VDD* $port]} {
+            lappend ports VDD
+        } else {
+            error "column_group port $port has no bench connection"
+        }
+    }
+    append deck "xcolumn [join $ports { }] column_group\n"
+    append deck "\n* next stage on the read bus\n"
+    foreach name $amplifiers { append deck "cq_$name Q_$name VSS 2f\n" }
+    append deck ".end\n"
+
+    set handle [open $path w]
+    puts -nonewline $handle $deck
+    close $handle
+}
+
+# one ngspice session
+
+proc trim::open_session {deck log} {
+    variable session
+    variable session_log
+    set session [open [list |ngspice -n -p $deck 2>@1] r+]
+    fconfigure $session -buffering line
+    set session_log [open $log w]
+    foreach line [send {set num_threads=1}] {
+        if {[regexp -nocase {error|interrupted|no circuit} $line]} {
+            error "ngspice could not load the deck: [string trim $line]"
+        }
+    }
+}
+
+proc trim::send {commands} {
+    variable session
+    variable session_log
+    puts $session $commands
+    puts $session "echo @@end"
+    flush $session
+    set lines {}
+    while {1} {
+        if {[gets $session line] < 0} {
+            error "ngspice ended unexpectedly"
+        }
+        puts $session_log $line
+        if {[string match *@@end* $line] && ![string match *echo* $line]} break
+        lappend lines $line
+    }
+    return $lines
+}
+
+proc trim::close_session {} {
+    variable session
+    variable session_log
+    catch {puts $session quit; flush $session}
+    catch {close $session}
+    close $session_log
+}
+
+# one trim cycle with the given codes and step amplitudes; returns decisions and input differences
+proc trim::cycle {supply temperature vpp codes amplitudes} {
+    variable amplifiers
+    variable start_ns
+    variable step_ns
+    variable sense_step
+    variable read_step
+
+    # sources are altered in place: a reset would reload the models, which costs more than a transient
+    set commands {}
+    foreach {source value} [list v_vdd $supply v_vblp [expr {$supply / 2.0}] v_vpp $vpp] {
+        lappend commands "alter $source dc = $value"
+    }
+    variable table
+    variable control_pins
+    dict for {signal ranges} $table {
+        foreach pin [dict get $control_pins $signal] {
+            lappend commands "alter @v_[string tolower $pin]\[pwl\] = \[ [join [pwl_points $ranges $supply] { }] \]"
+        }
+    }
+    foreach name $amplifiers {
+        set lower [string tolower $name]
+        foreach bit {3 2 1 0} value [code_bits [dict get $codes $name]] {
+            lappend commands "alter v_trim_$lower$bit dc = [expr {$value * $supply}]"
+        }
+        set amplitude [dict get $amplitudes $name]
+        lappend commands "alter @v_stepp_$lower\[pwl\] = \[ [join [step_points $amplitude] { }] \]"
+        lappend commands "alter @v_stepn_$lower\[pwl\] = \[ [join [step_points [expr {-$amplitude}]] { }] \]"
+    }
+    lappend commands "option temp=$temperature"
+
+    set saves {}
+    foreach name $amplifiers {
+        set lower [string tolower $name]
+        lappend saves "v(q_$lower)" {*}[lmap node [node_names $name] {format v(%s) $node}]
+    }
+    lappend commands "save [join $saves { }]"
+    set stop [expr {$start_ns + ($read_step + 1) * $step_ns - 0.4}]
+    set read [expr {$stop - 0.1}]
+    set before [expr {$start_ns + $sense_step * $step_ns - 0.05}]
+    variable tran_step
+    lappend commands "tran $tran_step ${stop}n"
+
+    set wanted {}
+    foreach name $amplifiers {
+        set lower [string tolower $name]
+        lassign [node_names $name] true complement
+        lappend commands "meas tran q_$lower find v(q_$lower) at=${read}n"
+        lappend commands "meas tran t_$lower find v($true) at=${before}n"
+        lappend commands "meas tran c_$lower find v($complement) at=${before}n"
+        foreach kind {q t c} {
+            lappend commands "echo @r ${kind}_$lower \$&${kind}_$lower"
+            lappend wanted ${kind}_$lower
+        }
+    }
+    lappend commands "destroy all"
+
+    set values [parse_results [send [join $commands \n]] $wanted]
+    set decisions [dict create]
+    set differences [dict create]
+    foreach name $amplifiers {
+        set lower [string tolower $name]
+        set q [dict get $values q_$lower]
+        # a decision must have reached a rail
+        if {$q > 0.2 * $supply && $q < 0.8 * $supply} {
+            error "amplifier $name did not resolve: Q at $q V"
+        }
+        dict set decisions $name [expr {$q > 0.5 * $supply}]
+        dict set differences $name [expr {[dict get $values t_$lower] - [dict get $values c_$lower]}]
+    }
+    list $decisions $differences
+}
+
+proc trim::zero_amplitudes {} {
+    variable amplifiers
+    set result [dict create]
+    foreach name $amplifiers { dict set result $name 0 }
+    return $result
+}
+
+proc trim::measure_offsets {supply temperature vpp codes windows steps} {
+    set state [bisect_init $windows]
+    for {set i 0} {$i < $steps} {incr i} {
+        lassign [cycle $supply $temperature $vpp $codes [bisect_amplitudes $state]] decisions differences
+        set state [bisect_update $state $decisions $differences]
+    }
+    bisect_offsets $state
+}
+
+proc trim::run {} {
+    variable amplifiers
+    variable sections
+    variable search_steps
+    variable coupling_ratio
+    variable candidate_span
+    variable candidate_steps
+    variable corner_span
+    variable corner_steps
+    variable untrimmed_span
+    variable untrimmed_steps
+    variable residual_limit_mv
+
+    set root [file normalize [file join [file dirname [info script]] ..]]
+    foreach {key fallback} {CORNER tt PROCESS tt VDD 1.8 TEMP 27 SEED 1 VPP 3.3 DIR build/trim HEADER {} NETLIST {}} {
+        set value $fallback
+        if {[info exists ::env(SIGNOFF_$key)]} { set value $::env(SIGNOFF_$key) }
+        set setting($key) $value
+    }
+    file mkdir $setting(DIR)
+    set directory [file normalize $setting(DIR)]
+
+    # a header of the script's own when run outside sign-off
+    if {$setting(HEADER) eq ""} {
+        set setting(HEADER) [file join $directory header.spice]
+        set handle [open $setting(HEADER) w]
+        puts $handle ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $setting(PROCESS)_mm"
+        puts $handle ".option seed=$setting(SEED) num_threads=1"
+        puts $handle ".temp $setting(TEMP)"
+        puts $handle ".param vdd=$setting(VDD) vpp=$setting(VPP)"
+        close $handle
+    }
+
+    set deck [file join $directory trim.sp]
+    write_deck $deck $setting(HEADER) $setting(NETLIST) $root 3.3
+    open_session $deck [file join $directory ngspice.log]
+
+    # search at 1.8 V and 27 C
+    set state [search_init $amplifiers]
+    for {set i 0} {$i < $search_steps} {incr i} {
+        lassign [cycle 1.8 27 3.3 [search_codes $state] [zero_amplitudes]] decisions zero
+        set state [search_update $state $decisions]
+    }
+    set candidates [search_candidates $state]
+    puts stderr "search: $candidates"
+    puts stderr "equalized differences: $zero"
+
+    # both candidates measured, the one nearer zero kept; the upper one has a positive offset
+    set codes_low [dict create]
+    set codes_high [dict create]
+    set windows_low [dict create]
+    set windows_high [dict create]
+    foreach name $amplifiers {
+        lassign [dict get $candidates $name] low high
+        dict set codes_low $name $low
+        dict set codes_high $name $high
+        if {$low == $high} {
+            dict set windows_low $name [window 0 $untrimmed_span 0 $coupling_ratio]
+            dict set windows_high $name [window 0 $untrimmed_span 0 $coupling_ratio]
+        } else {
+            dict set windows_low $name [window [expr {-$candidate_span + 1.0}] $candidate_span 0 $coupling_ratio]
+            dict set windows_high $name [window [expr {$candidate_span - 1.0}] $candidate_span 0 $coupling_ratio]
+        }
+    }
+    set offsets_high [measure_offsets 1.8 27 3.3 $codes_high $windows_high $candidate_steps]
+    puts stderr "upper candidates: $offsets_high"
+    set offsets_low [measure_offsets 1.8 27 3.3 $codes_low $windows_low $candidate_steps]
+    puts stderr "lower candidates: $offsets_low"
+    set codes [dict create]
+    set residuals [dict create]
+    foreach name $amplifiers {
+        set code [pick [dict get $codes_low $name] [dict get $offsets_low $name] \
+                      [dict get $codes_high $name] [dict get $offsets_high $name]]
+        dict set codes $name $code
+        set source [expr {$code == [dict get $codes_high $name] ? $offsets_high : $offsets_low}]
+        dict set residuals $name [dict get $source $name]
+    }
+
+    # residual and untrimmed offset at the corner's own supply and temperature
+    set nominal [expr {$setting(VDD) == 1.8 && $setting(TEMP) == 27 && $setting(VPP) == 3.3}]
+    set windows [dict create]
+    foreach name $amplifiers {
+        dict set windows $name [window [dict get $residuals $name] $corner_span 0 $coupling_ratio]
+    }
+    if {!$nominal} {
+        set residuals [measure_offsets $setting(VDD) $setting(TEMP) $setting(VPP) $codes $windows $corner_steps]
+    }
+    set zero_codes [dict map {name code} $codes {expr 0}]
+    set windows [dict create]
+    foreach name $amplifiers {
+        dict set windows $name [window 0 $untrimmed_span 0 $coupling_ratio]
+    }
+    set untrimmed [measure_offsets $setting(VDD) $setting(TEMP) $setting(VPP) $zero_codes $windows $untrimmed_steps]
+    close_session
+
+    foreach name $amplifiers {
+        puts [format "code %s %s, residual %.2f mV, untrimmed %.2f mV" $name \
+                  [format_code [dict get $codes $name]] [dict get $residuals $name] [dict get $untrimmed $name]]
+    }
+    puts [format "residual_mv = %.3f" [worst [dict values $residuals]]]
+    puts [format "untrimmed_mv = %.3f" [worst [dict values $untrimmed]]]
+    foreach section $sections {
+        set lsb [section_lsb $section $candidates $offsets_low $offsets_high]
+        puts [format "lsb_[string tolower $section]_mv = %.3f" $lsb]
+    }
+    foreach line [misses $residuals $residual_limit_mv] { puts $line }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {trim::run} message]} {
+        puts stderr "trim: $message"
+        exit 1
+    }
+}

@@ -1,30 +1,35 @@
 CONFIG ?= signoff/mldram.toml
 CORNER ?= tt
-BENCHES := function signal trim access droop energy wordline_driver
+BENCHES := function signal trim access droop energy wordline_driver control_driver
 
-.PHONY: all logic tests ci signoff pending sweeps $(BENCHES) function-demo clean
+# make all builds what sign-off reads; each bench target runs one bench at one corner
+.PHONY: all logic tests ci signoff pending sweeps $(BENCHES) clean
 
-all: logic
+all: logic build/gen/signal_measures.spice
 
--include mk/logic.mk
+# the signal bench's measures, compared with the committed copy by sign-off
+build/gen/signal_measures.spice: tools/signal_measures.tcl
+	mkdir -p build/gen
+	tclsh $< > $@
 
-$(BENCHES): logic
+include mk/logic.mk
+
+$(BENCHES): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-function-demo: logic
-	signoff sim $(CONFIG) function --corner tt
-
-tests:
+tests: logic
 	tclsh tests/trim/run.tcl
+	python3 tests/cpu_time/run.py
+	vvp -n build/logic/sequencer_tb.vvp +strict
 
-signoff: logic
+signoff: all
 	signoff run $(CONFIG)
 
 pending:
 	@cat signoff/pending
 
 sweeps:
-	tools/sweeps/access_length.sh build/sweeps/access_length | tee build/sweeps/access_length.txt
+	tools/sweeps/access_length.sh build/sweeps/access_length | tee doc/sweeps/access_length.txt
 
 ci:
 	bash .ci/run

@@ -16,8 +16,8 @@ rin in_source in 100
 xdriver in out outb vdd 0 control_driver
 
 * row load, the gates of every switch on one control pair
-xgaten bitline out bitline 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={gate_count}
-xgatep bitline outb bitline vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={gate_count}
+xgaten bitline out bitline 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={gate_count}
+xgatep bitline outb bitline vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m={gate_count}
 * estimated wire
 cwiretrue out 0 {wire_length*wire_cap_per_um}
 cwirecomp outb 0 {wire_length*wire_cap_per_um}

@@ -8,16 +8,18 @@ xaccess BL WL SN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l={lacc} ad=0.256 as=0.
 xstore SN VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 .ends dram_cell
 
-.subckt tgate A B EN ENB VDD VSS
-* minimum devices keep the sub-bitline junctions small
-xn A EN B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xp A ENB B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.subckt tgate A B EN ENB VDD VSS w=0.42
+* w sets the nfet, which carries mid-rail levels; the pfet is 0.84 um throughout
+* low-Vt nfet: at ss_cold and 1.62 V a regular-Vt gate passing 0.81 V is 870 kohm, with this nfet 150 kohm
+* regular-Vt pfet, doubled for levels above VBLP at ss_cold: a low-Vt one leaks 245 nA at ff_hot with its gate and source at VDD
+xn A EN B VSS sky130_fd_pr__nfet_01v8_lvt w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
+xp A ENB B VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends tgate
 
-.subckt tgate_half A VDD VSS
+.subckt tgate_half A VDD VSS w=0.42
 * dummy half: the junctions of one switch terminal, gates held off
-xn A VSS A VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
-xp A VDD A VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+xn A VSS A VSS sky130_fd_pr__nfet_01v8_lvt w={w} l=0.15 ad={0.29*w} as={0.145*w} pd={2*w+0.58} ps={w+0.29}
+xp A VDD A VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
 .ends tgate_half
 
 .subckt cell_array WL0 WL1 WL2 WL3 RW0 RW1 GW0 GW1
@@ -52,7 +54,7 @@ xgw0b BB0 GW0 sgw0b VSS dram_cell
 xgw1t BT1 GW1 sgw1t VSS dram_cell
 xgw1b BB1 GW1 sgw1b VSS dram_cell
 
-* generate switches to the section's VDC
+* generate switches to the section's VDC: minimum, the dummy cells have two steps
 xgt0 BT0 VDC_T GEN GENB VDD VSS tgate
 xgt1 BT1 VDC_T GEN GENB VDD VSS tgate
 xgm0 BM0 VDC_M GEN GENB VDD VSS tgate
@@ -60,7 +62,7 @@ xgm1 BM1 VDC_M GEN GENB VDD VSS tgate
 xgb0 BB0 VDC_B GEN GENB VDD VSS tgate
 xgb1 BB1 VDC_B GEN GENB VDD VSS tgate
 
-* vertical switches across the section
+* vertical switches across the section: they share near the rails in L and R, where a minimum gate is strong
 xr0tm BT0 BM0 REF0 REF0B VDD VSS tgate
 xr0mb BM0 BB0 REF0 REF0B VDD VSS tgate
 xr1tm BT1 BM1 REF1 REF1B VDD VSS tgate
@@ -71,15 +73,15 @@ xr0db BB0 VDD VSS tgate_half
 xr1dt BT1 VDD VSS tgate_half
 xr1db BB1 VDD VSS tgate_half
 
-* horizontal switches on the east side
-xst0 BT0 ET0 SWT0 SWT0B VDD VSS tgate
-xsm0 BM0 EM0 SWT0 SWT0B VDD VSS tgate
-xsb0 BB0 EB0 SWT0 SWT0B VDD VSS tgate
-xst1 BT1 ET1 SWT1 SWT1B VDD VSS tgate
-xsm1 BM1 EM1 SWT1 SWT1B VDD VSS tgate
-xsb1 BB1 EB1 SWT1 SWT1B VDD VSS tgate
+* horizontal switches on the east side: the nfet doubled, because Signal shares near mid-rail through two of them
+xst0 BT0 ET0 SWT0 SWT0B VDD VSS tgate w=0.84
+xsm0 BM0 EM0 SWT0 SWT0B VDD VSS tgate w=0.84
+xsb0 BB0 EB0 SWT0 SWT0B VDD VSS tgate w=0.84
+xst1 BT1 ET1 SWT1 SWT1B VDD VSS tgate w=0.84
+xsm1 BM1 EM1 SWT1 SWT1B VDD VSS tgate w=0.84
+xsb1 BB1 EB1 SWT1 SWT1B VDD VSS tgate w=0.84
 
-* isolation to the amplifier nodes
+* isolation to the amplifier nodes: minimum, to keep the sub-bitline light; they pass rails in Drive
 xit0 BT0 AT0 ISO ISOB VDD VSS tgate
 xit1 BT1 AT1 ISO ISOB VDD VSS tgate
 xim0 BM0 AM0 ISO ISOB VDD VSS tgate

@@ -6,10 +6,10 @@ xgate VSS WL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.7 ad=0.256 as=0.256
 cwire WL VSS 25f
 .ends row_load_wl
 
-.subckt row_load_ctl EN ENB VDD VSS
-* gates of the 15 other sections on this row (six switches each), and 250 um of wire a line
-xgn VSS EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=90
-xgp VDD ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=90
+.subckt row_load_ctl EN ENB VDD VSS w=0.42
+* gates of the 15 other sections on this row (six switches each, of the width w), and 250 um of wire a line
+xgn VSS EN VSS VSS sky130_fd_pr__nfet_01v8_lvt w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58} m=90
+xgp VDD ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=90
 cwen EN VSS 25f
 cwenb ENB VSS 25f
 .ends row_load_ctl
@@ -82,8 +82,8 @@ xdwe WE we_line web_line VDDR VSS control_driver m=3
 xlgen gen_line genb_line VDD VSS row_load_ctl m=3
 xlref0 ref0_line ref0b_line VDD VSS row_load_ctl m=3
 xlref1 ref1_line ref1b_line VDD VSS row_load_ctl m=3
-xlswt0 swt0_line swt0b_line VDD VSS row_load_ctl m=3
-xlswt1 swt1_line swt1b_line VDD VSS row_load_ctl m=3
+xlswt0 swt0_line swt0b_line VDD VSS row_load_ctl m=3 w=0.84
+xlswt1 swt1_line swt1b_line VDD VSS row_load_ctl m=3 w=0.84
 xliso iso_line isob_line VDD VSS row_load_ctl m=3
 xlpre pre_line preb_line VDD VSS row_load_ctl m=3
 xleq eq_line eqb_line VDD VSS row_load_ctl m=3
@@ -116,12 +116,12 @@ xr R_WL0 R_WL1 R_WL2 R_WL3 R_RW0 R_RW1 R_GW0 R_GW1
 + VDD VBLP VDD rt0 rt1 rm0 rm1 rb0 rb1 et0 et1 em0 em1 eb0 eb1 VDD VDDR VPP VBLP VSS section_row
 
 * bitline ends: section L has no west neighbour, so each of its sub-bitlines gets the missing switch terminal
-xedt0 lt0 VDD VSS tgate_half
-xedt1 lt1 VDD VSS tgate_half
-xedm0 lm0 VDD VSS tgate_half
-xedm1 lm1 VDD VSS tgate_half
-xedb0 lb0 VDD VSS tgate_half
-xedb1 lb1 VDD VSS tgate_half
+xedt0 lt0 VDD VSS tgate_half w=0.84
+xedt1 lt1 VDD VSS tgate_half w=0.84
+xedm0 lm0 VDD VSS tgate_half w=0.84
+xedm1 lm1 VDD VSS tgate_half w=0.84
+xedb0 lb0 VDD VSS tgate_half w=0.84
+xedb1 lb1 VDD VSS tgate_half w=0.84
 
 * estimated wire: read bus to the sequencer
 cwqlt Q_L_T VSS 5f

@@ -24,3 +24,99 @@ Word line fall too slow
 The first level shifter had long PMOS loads (l = 1 um) and pull-downs of w = 4 um.
 The word line took 1.61 ns to fall at tt and 1.77 ns at ss_cold with a full data row, close to the 2 ns target, because the weak loads charged the output inverter's gate slowly.
 The loads were shortened to 0.5 um and the pull-downs widened to 5 um, and the fall is now 1.04 to 1.30 ns at every corner (``wordline_driver`` bench, schematic).
+
+Word lines shorted to the logic inputs
+--------------------------------------
+
+The first column group named each driver's output net after its input port in lower case (``wl0`` beside the port ``WL0``, ``gen`` beside ``GEN``).
+SPICE names are not case sensitive, so every word line was tied to its logic input and rose only to VDD, and every switch control fought the bridge that drove its input.
+Cells charged through an access device with 1.8 V on its gate, the sub-bitlines shared with r = 0.096, and the function pattern read levels 2 and 3 one step low.
+The driven nets are now named ``wl0_line``, ``gen_line`` and so on, and the signal bench reads r = 0.344 and Cbl = 18.8 fF at tt.
+
+Run time of the column group
+----------------------------
+
+The first co-simulated function run advanced about 1.8 ns of circuit time a second, which would have taken about 45 minutes a corner.
+Three causes were found with ngspice's own accounting on 110 ns of the pattern.
+The XSPICE bridges make ngspice cut its truncation tolerance from 7 to 1, which is now set back with ``xtrtol=7``.
+Device bypass was off, and ``bypass=1`` halves the load time; the worst signal at tt moved by 0.9 mV with it (96.3 mV against 97.2 mV, plain ngspice).
+The clock's trapezoid put four breakpoints in every period, each followed by a run of small steps, so the clock is now a sine through a 50 ohm source whose mid-crossings fall on the same instants.
+The switch control drivers of the three sections are one instance with m = 3 on a shared net, because the three lines carry identical loads.
+Together these bring the function pattern to about 10 CPU-minutes a corner.
+
+Restored levels sit low
+-----------------------
+
+At tt every restored level is 40 to 50 mV below k/3 of VDD, level 0 included (``signal`` bench, tt, schematic).
+The word line's fall from VPP couples through the access device's overlap and channel charge into the 30 fF storage node.
+The references are trapped by the same kind of edge on the dummy rows but shared over three units with their sub-bitlines, so they stay near 1/6, 1/2 and 5/6 of VDD.
+The worst signal at tt is still above 90 mV, so no fix is made in this cut.
+The level errors are printed by the signal bench at every corner.
+
+Trim step five times larger in section R
+----------------------------------------
+
+With regular-Vt devices and a narrow tail, the trim step grew about five times from section L (0.72 V inputs) to section R (1.08 V).
+At section L's level the NMOS pair barely conducts, the PMOS pair makes the decision and the tail fingers have little effect.
+A low-Vt NMOS pair and a 4 um tail brought the ratio to between 2 and 3: the trim bench at tt (schematic, five samples) measures LSBs of 1.8 to 2.3 mV in L, 3.8 to 5.7 mV in C and 4.8 to 5.7 mV in R.
+
+High side of the latch left at 0.79 V
+-------------------------------------
+
+A weak PMOS pair (0.5/2 um) left the high side of the latch at 0.79 V, and the gated outputs read Q and QB both high.
+The pair is now 1/0.5 um.
+
+Trim rows driven in the wrong steps
+-----------------------------------
+
+The trim bench first drove the GW rows during the trim phase as well as the RW rows.
+Section L's inputs were pulled to 0.51 V and section R's to 0.87 V, and L's trim did nothing.
+Only RW0 and RW1 are on in the trim phase (steps 8 to 12), as in the sequencer.
+
+Trim session reloading the models
+---------------------------------
+
+``alterparam`` with ``reset`` reloads the models in ngspice, about 70 s with the mismatch library.
+The trim script changes only source values with ``alter`` and sets the temperature with ``option temp`` after any reset, because a reset restores ``.temp``.
+A parameter named ``ln`` also clashed with ngspice's natural logarithm and was renamed.
+
+Co-simulation of the sequencer
+------------------------------
+
+A second ivlng instance in one deck stops with "This VVP simulation has already run and can not be reused", because Icarus runs as one library in the process.
+Every deck has one sequencer instance.
+
+A single 52-bit output port hung ngspice inside the ivlng shim, which passes each port as one 32-bit word.
+The co-simulated top module has three output ports in the same bit order.
+
+With a 1 ns time unit, ivlng moved clock edges to whole nanoseconds.
+The co-simulated top module uses 1 ps.
+
+An asynchronous reset taken from a declaration at time 0 gave no negative edge in Icarus, so the outputs stayed unknown.
+The drivers assert reset at 1 ps.
+
+Read literally, the two-step Generate and Share phases put GEN, PRE and the dummy-row trap on the same edges as other switches.
+GEN and the dummy rows now come on in step 1 and the rows go off in step 4, so every edge only opens or only closes switches.
+This leaves single 5 ns windows for GEN, for PRE in step 5 and for sharing through SWT0 in step 17.
+
+Switches too weak at mid-rail at ss_cold
+----------------------------------------
+
+With regular-Vt minimum transmission gates the function pattern read three levels low at ss_cold, and the signal bench gave -106 mV there (first full run, schematic).
+At 1.62 V and -40 C with slow devices, a regular-Vt gate passing 0.81 V is about 870 kohm, because both devices are near their thresholds, so sharing along the bitline did not finish in the Signal phase.
+Low-Vt devices on both sides brought this to 48 kohm and the signal at ss_cold to 79 mV (nominal run).
+
+Low-Vt PMOS leakage at ff_hot
+-----------------------------
+
+With low-Vt PMOS in the switches, the signal at ff_hot fell to between 11 and 33 mV over five samples (second full run, schematic), against 90 mV before.
+A low-Vt PMOS (0.42/0.35 um) with its gate and source at VDD leaks 245 nA at ff_hot, against 1.8 nA for the regular-Vt one.
+Such a switch sits beside every sub-bitline that a restore or a GEN to VDD holds at the rail, and it pulls its neighbours up within a cycle.
+The switches now pair a low-Vt NMOS with a regular-Vt PMOS (150 kohm at mid-rail at ss_cold for the minimum gate), and the horizontal switches have a 0.84 um NMOS so that Signal shares along the bitline within its two steps.
+
+Channel charge of wide switches
+-------------------------------
+
+Doubling both devices of the horizontal switches, with a 0.84/0.35 um low-Vt PMOS, cost 60 mV on every restored level 3 at tt.
+When a switch turns on at a rail only one of its devices forms a channel, and that charge (about 3 fC for this PMOS) comes from the sub-bitline and its cell.
+Only the NMOS of the horizontal switches is doubled now. Its smaller channel charge lifts the lines that hold level 0, which partly offsets the word line's kick.

@@ -337,6 +337,8 @@ module sequencer_tb;
     $display("%0d passed, %0d failed", passed, failed);
     $display("failures = %0d", failed);
     $display("unknown_outputs = %0d", unknown_outputs);
+    // the reset bench reads the figures above; make tests wants a failing exit code as well
+    if ($test$plusargs("strict") && (failed != 0 || unknown_outputs != 0)) $fatal(1, "sequencer testbench failed");
     $finish;
   end
 

@@ -130,6 +130,12 @@ check_error "bisect not monotonic" {
     set state [trim::bisect_update $state {A 0} {A 0.007}]
     trim::bisect_offsets $state
 } "*not monotonic*"
+check "bisect small reversal within solver noise" {
+    set state [trim::bisect_init {A {-0.1 0.1}}]
+    set state [trim::bisect_update $state {A 1} {A 0.00090}]
+    set state [trim::bisect_update $state {A 0} {A 0.00092}]
+    expr {abs([dict get [trim::bisect_offsets $state] A]) < 5}
+} 1
 check_error "bisect missing result" {trim::bisect_update [trim::bisect_init {A {-0.1 0.1} B {-0.1 0.1}}] {A 1 B 0} {A 0.001}} "no result for B"
 
 # worst absolute value, in both orders

@@ -1,0 +1,92 @@
+# mldram: multilevel 1T1C DRAM macro on SKY130
+
+mldram is a scratch-buffer DRAM for a microwatt sensor hub that stores two bits in each
+1T1C cell as one of four levels (0, 1/3, 2/3 and 1 of VDD). It reads with Birk's
+charge-sharing scheme: dummy cells and switches make local references at 1/6, 1/2 and 5/6 of
+VDD, three sense amplifiers compare a cell's shared charge with all three at once, and their
+thermometer code is decoded to two bits. Restore shorts three sub-bitlines that the
+amplifiers have driven to the code's rails, so the cell gets back k/3 of VDD. Each sense
+amplifier has a 4-bit signed tail-finger trim, found in production by `tools/trim.tcl`.
+
+The critical circuit is one column group: three sections (L, C and R) along one bitline,
+each with 12 data cells, 6 dummy cells and three trimmed amplifiers, their 24 word line
+drivers and the switch control drivers. The rest of the bank row is a load on every word
+line and control line. A SystemVerilog sequencer runs the read, write and trim cycles; in the
+benches it runs inside ngspice through d_cosim and Icarus, and drives the core through the
+control and word line drivers.
+
+```
+              clk  mode section row wdata            rdata  busy
+               |    |     |      |    |                ^      ^
+            +--v----v-----v------v----v----------------+------+--+
+            |  sequencer (rtl/sequencer.sv): 21-step read/write  |
+            |  cycle, trim cycle, thermometer code, complement   |
+            |  rows, break-before-make on every hand-over        |
+            +---+----------------+----------------+--------^-----+
+                | 24 word lines  | GEN REF SWT    | D x9   | Q x9
+          +-----v-----+    +-----v-----+          |        |
+          | wordline  |    | control   |          |        |
+          | driver    |    | driver    |          |        |
+          | (to VPP)  |    | (TG pairs)|          |        |
+          +-----+-----+    +-----+-----+          |        |
+                |                |                |        |
+   bitline  +---v----------------v----------------v--------+----+
+   ---------| section L (VDD/6) | section C (VDD/2) | section R |
+    SWT0/1  | cell_array        | cell_array        | (5VDD/6)  |
+            | 3 x sense_amp     | 3 x sense_amp     |           |
+            | 3 x precharge     | 3 x precharge     |           |
+            +-------------------+-------------------+-----------+
+```
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| cell_array | design/cell_array.spice | 18 cells (nfet_g5v0d10v5, 0.42/0.7 um, and a 3.7 um cap_mim_m3_1), transmission gates for GEN, REF0/1, SWT0/1 and ISO, dummy switch halves so every sub-bitline carries the same junctions |
+| sense_amp | design/sense_amp.spice | full CMOS latch with a low-Vt NMOS pair, split NMOS tails, seven trim fingers a side in weights 1, 2 and 4 chosen by the sign bit, write port and SAE-gated outputs |
+| precharge | design/precharge.spice | transmission gates to VBLP on PRE and an equalizer on its own control EQ |
+| wordline_driver | design/wordline_driver.spice | cross-coupled g5v0d10v5 level shifter and output inverter on VPP |
+| control_driver | design/control_driver.spice | inverter chains making the true and complement control of a switch line |
+| section | design/section.spice | cell_array, three sense_amp and three precharge |
+| column_group | design/column_group.spice | three sections with their VDC wiring, 24 word line drivers, the control and data drivers, and the row loads |
+| sequencer | rtl/sequencer.sv | read, write and trim cycles, thermometer encode and decode, complement-row inversion |
+
+Ports of the column group, its cycle table and the trim cycle are given in
+benches/logic/README.rst, and the design reasons in doc/.
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs the machine's `signoff` command. It judges every row of the
+specification, locked in signoff/mldram.limits.toml, from the benches listed in
+signoff/mldram.toml, at the corners tt, ss_cold, ff_hot, fs_cold and sf_hot with the
+fixed-seed mismatch samples that the rows ask for. Only a run whose last line reads
+SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet are listed with
+their reasons in signoff/pending, which CI prints; while that list is not empty the verdict is
+SIGNOFF OPEN at best.
+
+## Use
+
+Both commands do their own set-up on a fresh machine of this kind (they install the Debian
+packages that the flow uses and check for the tools and the PDK that come with it).
+
+```
+bash tools/demo.sh    # the function pattern at typical, printing every write and read
+bash .ci/run          # the tests: logic build, tests of the measurement code, signoff run, pending list
+```
+
+While designing, one bench runs at one corner with `make BENCH CORNER=NAME` (for example
+`make signal CORNER=fs_cold`), which calls `signoff sim`. `make sweeps` repeats the access
+device sweep, which is outside CI.
+
+| Make target | What it does |
+|---|---|
+| logic | compiles the sequencer and its bench drivers for d_cosim into build/logic |
+| function, signal, trim, access, droop, energy, wordline_driver | one bench at CORNER (default tt) |
+| tests | tests of tools/trim.tcl |
+| signoff | `signoff run signoff/mldram.toml` |
+| sweeps | access device length against droop and clip |
+| ci | `bash .ci/run` |

@@ -25,8 +25,8 @@ xpt AT0 AT1 PRE PREB EQ EQB VBLP VDD VSS precharge
 xpm AM0 AM1 PRE PREB EQ EQB VBLP VDD VSS precharge
 xpb AB0 AB1 PRE PREB EQ EQB VBLP VDD VSS precharge
 
-* estimated wire: unused complement outputs
-cwqbt QB_T VSS 1f
-cwqbm QB_M VSS 1f
-cwqbb QB_B VSS 1f
+* the complement outputs carry a wire equal to the read bus on Q, so both output stages load the latch alike
+cwqbt QB_T VSS 5f
+cwqbm QB_M VSS 5f
+cwqbb QB_B VSS 5f
 .ends section

@@ -8,7 +8,7 @@ Cell leakage budget read in the wrong unit
 
 The leakage budget of the cell was first carried as 50 fA for 100 mV in 50 us on 25.1 fF.
 The charge is 2.51 fC, so the current is 50 pA.
-The droop bench at ff_hot measures 9.6 pA of junction leakage and 19.6 pA through the channel (``droop`` bench, ff_hot, schematic), which meets the 50 us row with a 0.7 um access device.
+The droop bench at ff_hot measures 4.0 pA of junction leakage and 21.5 pA through the channel (``droop`` bench, ff_hot, schematic), which meets the 50 us row with a 0.7 um access device (50.6 mV).
 The bench now prints both parts in pA, from the fall of floating storage nodes rather than from an operating point.
 
 Top-level clip at fs_cold
@@ -112,7 +112,9 @@ Low-Vt PMOS leakage at ff_hot
 With low-Vt PMOS in the switches, the signal at ff_hot fell to between 11 and 33 mV over five samples (second full run, schematic), against 90 mV before.
 A low-Vt PMOS (0.42/0.35 um) with its gate and source at VDD leaks 245 nA at ff_hot, against 1.8 nA for the regular-Vt one.
 Such a switch sits beside every sub-bitline that a restore or a GEN to VDD holds at the rail, and it pulls its neighbours up within a cycle.
-The switches now pair a low-Vt NMOS with a regular-Vt PMOS (150 kohm at mid-rail at ss_cold for the minimum gate), and the horizontal switches have a 0.84 um NMOS so that Signal shares along the bitline within its two steps.
+The switches now pair a low-Vt NMOS with a regular-Vt PMOS (150 kohm at mid-rail at ss_cold for minimum devices).
+With a minimum PMOS the signal at ss_cold then spread from 21 to 67 mV over five samples, because the levels above VBLP pass mainly through the PMOS there, so the PMOS is 0.84 um in every switch.
+The horizontal switches also have a 0.84 um NMOS, so that Signal shares along the bitline within its two steps.
 
 Channel charge of wide switches
 -------------------------------

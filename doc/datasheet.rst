@@ -63,7 +63,109 @@ to TRIM0 magnitude), one code an amplifier.
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+Worst values over the corners and samples named; ``signoff run`` on the schematic, as run by
+``.ci/run``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Where
+     - Limit
+   * - Read access, word line to latched code
+     - 18.0 ns
+     - ss_cold
+     - 30 ns
+   * - Cycle time, read or write
+     - 105 ns
+     - every corner
+     - 
+   * - Read-restore energy, column group with its share of the row drivers
+     - 4.50 pJ
+     - tt
+     - 8 pJ
+   * - of which core (cells, lines, amplifiers, VBLP)
+     - 1.36 pJ
+     - tt
+     - 
+   * - Idle supply current, column group
+     - 0.27 uA
+     - tt
+     - 
+   * - Worst-level signal before sense
+     - 65.4 mV
+     - tt, 5 samples
+     - 40 mV
+   * - 
+     - 35.2 mV
+     - ss_cold, 5 samples
+     - 40 mV
+   * - 
+     - 57.4 mV
+     - ff_hot, 5 samples
+     - 40 mV
+   * - 
+     - 55.7 mV
+     - fs_cold, 5 samples
+     - 40 mV
+   * - 
+     - 47.8 mV
+     - sf_hot, 5 samples
+     - 40 mV
+   * - Sense amplifier offset after trim
+     - 3.7 mV
+     - tt, 5 samples
+     - 4 mV
+   * - Sense amplifier offset before trim
+     - 12.0 to 33.8 mV
+     - all corners
+     - 
+   * - Trim LSB at 1.8 V and 27 C, sections L, C and R
+     - 2.1-2.5, 4.3-5.3 and 4.7-5.9 mV
+     - tt, 5 samples
+     - 
+   * - Droop of a stored VDD in 50 us
+     - 50.6 mV
+     - ff_hot
+     - 100 mV
+   * - Droop of a stored VDD in 200 us
+     - 199 mV
+     - ff_hot
+     - 100 mV (stretch)
+   * - Cell capacitance
+     - 29.7 fF
+     - tt
+     - 
+   * - 
+     - 25.1 fF
+     - cap low (ff_hot, sf_hot)
+     - 
+   * - Sub-bitline capacitance (Cbl)
+     - 22.0 fF
+     - tt
+     - 
+   * - Transfer ratio r
+     - 0.31
+     - tt
+     - 
+   * - Restored level error, worst level
+     - 55 mV (level 3)
+     - tt
+     - 
+   * - 
+     - 391 mV (level 3)
+     - fs_cold
+     - 
+   * - Word line rise and fall, full data row
+     - 0.74 and 1.25 ns
+     - fs, 1.62 V, 3.6 V
+     - 2 ns
+
+The restored levels sit below k/3 of VDD because the word line's fall couples into the storage
+node, and at fs_cold because the access device clips a VDD write by about 0.4 V (see the
+design notes). The signal row is missed at ss_cold (one of five samples below 40 mV) and stays on the
+pending list.
 
 Figures
 -------

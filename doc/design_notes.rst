@@ -122,3 +122,27 @@ Channel charge of wide switches
 Doubling both devices of the horizontal switches, with a 0.84/0.35 um low-Vt PMOS, cost 60 mV on every restored level 3 at tt.
 When a switch turns on at a rail only one of its devices forms a channel, and that charge (about 3 fC for this PMOS) comes from the sub-bitline and its cell.
 Only the NMOS of the horizontal switches is doubled now. Its smaller channel charge lifts the lines that hold level 0, which partly offsets the word line's kick.
+
+Unequal loads on the amplifier outputs
+--------------------------------------
+
+Q carried the 5 fF read bus, and the trim bench added 2 fF more, while QB had only 1 fF.
+With the final switches the trimmed residual at tt reached 6.9 mV, in two of five samples above 4 mV (``trim`` bench, tt).
+The two gated output stages switch at different rates while the latch regenerates, so their kicks into the latch nodes differ.
+QB now carries an equal 5 fF wire, the trim bench adds nothing to Q alone, and the residual at tt is 2.2 to 3.7 mV (CI run, five samples).
+The same runs also changed how a near-metastable probe is decided (below), so the two effects were not separated.
+
+Trim at the slow and hot corners
+--------------------------------
+
+The trim search runs at 1.8 V and 27 C on the corner's process, and a probe right at an amplifier's offset can leave the latch near its metastable point when Q is read ten nanoseconds after SAE.
+The script first stopped on such a probe. It now decides it at half the supply like any other and reports it.
+At ss_cold the residuals at the corner's own supply and temperature still reach 17.7 mV, the untrimmed offsets reach 34 mV against a range of about 16 mV in section L, and one sample each at ss_cold, ff_hot and sf_hot stops because a candidate code's offset falls outside its bisection window (CI run).
+These rows are reported, not limits, and they are left for the trim range and the read time of the trim cycle to be revisited.
+
+Planted storage-diffusion fault not caught
+------------------------------------------
+
+A planted fault that gives the storage side of the access device ten times the smallest contacted diffusion was aimed at the droop row, but the droop at ff_hot came out 49.1 mV against 50.6 mV without it (CI run, ``faults`` check).
+The junction replica of the droop bench puts 4.0 pA of the 25 pA total in the junction, so a tenfold area should have added some 70 mV.
+The cause is not found yet. The fault stays in the configuration as a listed miss, and a second circuit fault (the access device left at the kit's minimum length) is caught by the same row at 245 mV.

@@ -10,14 +10,18 @@ from collections import defaultdict
 
 
 def run_folders(top):
-    for path, folders, files in os.walk(top):
-        if any(name.endswith(".cmd") for name in files):
+    """Folders with a command file that hold no deeper run (a fault's own folder holds its reruns)."""
+    found = [(path, files) for path, folders, files in os.walk(top) if any(name.endswith(".cmd") for name in files)]
+    paths = [path for path, files in found]
+    for path, files in found:
+        if not any(other.startswith(path + os.sep) for other in paths):
             yield path, files
 
 
 def minutes(path, files):
     commands = [os.path.getmtime(os.path.join(path, name)) for name in files if name.endswith(".cmd")]
-    stamps = [os.path.getmtime(os.path.join(path, name)) for name in files]
+    # lstat: a run folder links to compiled logic that a fault's copy may have removed
+    stamps = [os.lstat(os.path.join(path, name)).st_mtime for name in files]
     return (max(stamps) - min(commands)) / 60.0
 
 
@@ -32,8 +36,8 @@ def main():
         relative = os.path.relpath(path, top).split(os.sep)
         if relative[0] == "spec" and len(relative) == 3:
             group, run = relative[1], relative[2]
-        elif relative[0] == "faults":
-            group, run = "fault " + "/".join(relative[1:2]), "/".join(relative[2:]) or "."
+        elif relative[0] == "faults" and len(relative) >= 6:
+            group, run = "fault " + relative[1], relative[5]
         else:
             continue
         rows[group][run] = minutes(path, files)
@@ -47,15 +51,18 @@ def main():
     print("Each simulation runs on one thread, so the time from a run's command to its last output is its CPU time.")
     print(f"The whole check took {total:.1f} CPU-minutes against the budget of 200.")
     print()
-    print("=========================== =============================== ========")
-    print("Bench                       Run                             Minutes")
-    print("=========================== =============================== ========")
+    labels = [group + " (all)" for group in rows] + ["Bench"]
+    runs = [run for group in rows for run in rows[group]] + ["Run"]
+    first, second = max(map(len, labels)), max(map(len, runs))
+    rule = f"{'=' * first} {'=' * second} ========"
+    print(rule)
+    print(f"{'Bench':<{first}} {'Run':<{second}} Minutes")
+    print(rule)
     for group in sorted(rows):
         for run in sorted(rows[group]):
-            print(f"{group:<27} {run:<31} {rows[group][run]:8.2f}")
-        print(f"{group + ' (all)':<27} {'':<31} {sum(rows[group].values()):8.2f}")
-    print("=========================== =============================== ========")
-
+            print(f"{group:<{first}} {run:<{second}} {rows[group][run]:8.2f}")
+        print(f"{group + ' (all)':<{first}} {'':<{second}} {sum(rows[group].values()):8.2f}")
+    print(rule)
 
 if __name__ == "__main__":
     main()

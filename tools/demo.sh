@@ -5,4 +5,4 @@ cd "$(dirname "$0")/.."
 tools/install.sh
 make logic
 signoff sim signoff/mldram.toml function --corner tt
-grep -a -o -E '[0-9]+ (cycle [0-9]+ (read|write)|done:)[^R]*' build/signoff/mldram.sim.function/spec/function/tt/run.log
+tr '\r' '\n' < build/signoff/mldram.sim.function/spec/function/tt/run.log | grep -a -o -E '[0-9]+ (cycle [0-9]+ (read|write)|done:).*'

@@ -2,7 +2,7 @@ Signal row
 ==========
 
 The signal row asks for 40 mV between the worst level and its generated reference, before the amplifiers are enabled, in five fixed-seed mismatch samples at every corner.
-It is missed by less than 1 mV in two of the five samples at ss_cold and met at the other four corners.
+It is missed at ss_cold, by 4.8 mV in one of the five samples of the last run (35.2 mV), and met at the other four corners.
 Every figure below is the worst of the ``signal`` bench over the samples named, on the schematic, from ``signoff run signoff/mldram.toml`` or from ``signoff sim ... signal`` (``--samples 0`` is the nominal run without mismatch).
 The pull between corners comes from the sub-bitline switches: at ss_cold (1.62 V, -40 C) they must pass levels near VBLP with little overdrive, while at ff_hot a leaky switch beside a line held at a rail disturbs its neighbours within a cycle.
 
@@ -32,7 +32,10 @@ Attempt 4: 0.84 um regular-Vt PMOS in every switch
 --------------------------------------------------
 
 The PMOS of every switch was doubled to 0.84 um, because the levels above VBLP pass mainly through it at ss_cold.
-This is the design as it stands. Over five samples the worst signal is 39.3 to 57.1 mV at ss_cold, 64.8 to 67.4 mV at tt, 57.7 to 60.3 mV at ff_hot, 57.2 to 59.7 mV at fs_cold and 48.4 to 49.9 mV at sf_hot, and the function pattern reads every level right at every corner.
+Over five samples the worst signal was 39.3 to 57.1 mV at ss_cold, 64.8 to 67.4 mV at tt, 57.7 to 60.3 mV at ff_hot, 57.2 to 59.7 mV at fs_cold and 48.4 to 49.9 mV at sf_hot, and the function pattern read every level right at every corner.
+The complement outputs then got a wire equal to the read bus on Q, so that both output stages load the latch alike (for the trim).
+In the CI run of that design the signal is 35.2 to 57.2 mV at ss_cold, 65.4 to 67.9 mV at tt, 57.4 to 60.4 mV at ff_hot, 55.7 to 58.9 mV at fs_cold and 47.8 to 50.0 mV at sf_hot.
+This is the design as it stands.
 The row stays on the pending list with the ss_cold figure.
 
 What is left

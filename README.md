@@ -56,7 +56,34 @@ benches/logic/README.rst, and the design reasons in doc/.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is the worst over the corners and fixed-seed mismatch samples that the row
+names, from `signoff run signoff/mldram.toml` on the schematic (the core is not drawn yet), as
+run by `.ci/run` on a clean clone. The specification's limits are those of
+signoff/mldram.limits.toml.
+
+| Row | Limit | Result | Bench, corner | Status |
+|---|---|---|---|---|
+| function_tt | 72 reads | 72 | function, tt | met |
+| function_corners | 72 reads | 72 at every corner | function, all five | met |
+| signal | at least 40 mV | 35.2 mV (tt 65.4, ff_hot 57.4, fs_cold 55.7, sf_hot 47.8) | signal, ss_cold sample 1 | missed, pending |
+| offset_trimmed | at most 4 mV | 3.72 mV | trim, tt sample 3 | met |
+| offset_trimmed_corners (reported) | 4 mV | 3.6 mV sf_hot, 6.5 fs_cold, 10.1 ff_hot, 17.7 ss_cold; one sample each at ss_cold, ff_hot and sf_hot stopped | trim | reported |
+| offset_untrimmed (reported) | none | 12.0 to 33.8 mV | trim, all corners | reported |
+| access | at most 30 ns | 18.0 ns | access, ss_cold | met |
+| droop | at most 100 mV | 50.6 mV | droop, ff_hot | met |
+| droop_200us (stretch) | at most 100 mV | 199 mV | droop, ff_hot | missed |
+| energy | at most 8 pJ | 4.50 pJ | energy, tt | met |
+| logic_reset | 0 | 0 | reset (Icarus) | met |
+| model_signal, logic_bench, flow rows, section_area | | not built | | pending |
+
+Project rows hold the word line driver at its weakest case (fs, VDD 1.62 V, VPP 3.6 V, -40 C
+and 85 C: rise 0.74 ns, fall 1.25 ns against 2 ns, full VPP, no static current) and the switch
+control drivers (edges 0.33 ns, skew 75 ps at ss_cold). The transfer ratio of a sub-bitline is
+0.31 at tt (Cbl 22 fF with switches, amplifier and wire), the energy's idle supply current
+is 0.27 uA, and the trim LSB at 1.8 V and 27 C is 2.1 to 2.5 mV in section L, 4.3 to 5.3 mV
+in C and 4.7 to 5.9 mV in R (tt). Design failures and their fixes are in
+doc/design_notes.rst, the review findings in doc/design_review.rst, the datasheet in
+doc/datasheet.rst and the CPU time of each bench in doc/cpu_time.rst.
 
 ## Sign-off
 

@@ -84,7 +84,7 @@ unless the row says otherwise.
      - CI at most 200 CPU-minutes. The nine codes are searched together in one ngspice session
        a sample. Solver bypass, the analog truncation tolerance next to the bridges, and a sine
        clock without breakpoints halve the run time of the column group.
-     - CPU time of every bench and corner from the CI run (doc/cpu_time.rst): 175 CPU-minutes for the whole sign-off with its faults in the first CI run, against 200.
+     - CPU time of every bench and corner from the CI run (doc/cpu_time.rst): 180 CPU-minutes for the whole sign-off with its faults (CI run of commit 59b5d40), against 200.
    * - 10
      - minor
      - Cell capacitance at cap low is 25.1 fF, not 26.7 fF.

@@ -2,9 +2,10 @@
 
 mldram is a scratch-buffer DRAM for a microwatt sensor hub that stores two bits in each
 1T1C cell as one of four levels (0, 1/3, 2/3 and 1 of VDD). It reads with Birk's
-charge-sharing scheme: dummy cells and switches make local references at 1/6, 1/2 and 5/6 of
-VDD, three sense amplifiers compare a cell's shared charge with all three at once, and their
-thermometer code is decoded to two bits. Restore shorts three sub-bitlines that the
+charge-sharing scheme (described in Design, Implementation and Testing of a Multilevel DRAM
+with Adjustable Cell Capacity, Section 2.4.3): dummy cells and switches make local
+references at 1/6, 1/2 and 5/6 of VDD, three sense amplifiers compare a cell's shared
+charge with all three at once, and their thermometer code is decoded to two bits. Restore shorts three sub-bitlines that the
 amplifiers have driven to the code's rails, so the cell gets back k/3 of VDD. Each sense
 amplifier has a 4-bit signed tail-finger trim, found in production by `tools/trim.tcl`.
 

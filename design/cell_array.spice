@@ -54,7 +54,7 @@ xgw0b BB0 GW0 sgw0b VSS dram_cell
 xgw1t BT1 GW1 sgw1t VSS dram_cell
 xgw1b BB1 GW1 sgw1b VSS dram_cell
 
-* generate switches to the section's VDC: minimum, the dummy cells have two steps
+* generate switches to the section's VDC
 xgt0 BT0 VDC_T GEN GENB VDD VSS tgate
 xgt1 BT1 VDC_T GEN GENB VDD VSS tgate
 xgm0 BM0 VDC_M GEN GENB VDD VSS tgate

@@ -3,6 +3,5 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 tools/install.sh
-make logic
-signoff sim signoff/mldram.toml function --corner tt
+make function CORNER=tt
 tr '\r' '\n' < build/signoff/mldram.sim.function/spec/function/tt/run.log | grep -a -o -E '[0-9]+ (cycle [0-9]+ (read|write)|done:).*'

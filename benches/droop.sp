@@ -27,6 +27,8 @@ iprobe 0 sn_cap pwl(0 0 100n 0 100.1n 1u 110n 1u 110.1n 0)
 xcap_store sn_cap VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
 .option num_threads=1
+* the default gmin of 1e-12 S across each junction would add 1.95 pA at 1.95 V, twelve times the storage diffusion's own leakage
+.option gmin=1e-15
 .tran 100n 201u
 .save v(xarray.st0t) v(sn_jct) v(sn_cap)
 

@@ -12,27 +12,28 @@ xsequencer CLK Q_L_T Q_L_M Q_L_B Q_C_T Q_C_M Q_C_B Q_R_T Q_R_M Q_R_B
 + CORRECT6 CORRECT5 CORRECT4 CORRECT3 CORRECT2 CORRECT1 CORRECT0 DONE CYCLE sequencer_energy
 
 .option num_threads=1
-.tran 1n 480n
+.tran 1n 560n
 .save i(vdd) i(vddr) i(vpp) i(vblp) v(DONE) v(CORRECT0) v(CORRECT1)
 
 * the last of three reads of section C row 0 (cycle 3)
-.param cycle_start=322.5n cycle_end=427.5n
+* VBLP's charge is counted at VDD, because a linear VBLP generator draws it from VDD
+.param cycle_start=382.5n cycle_end=507.5n
 .meas tran charge_vdd integ i(vdd) from=cycle_start to=cycle_end
 .meas tran charge_vddr integ i(vddr) from=cycle_start to=cycle_end
 .meas tran charge_vpp integ i(vpp) from=cycle_start to=cycle_end
 .meas tran charge_vblp integ i(vblp) from=cycle_start to=cycle_end
-.meas tran core_pj param='-(charge_vdd*vdd+charge_vblp*vdd/2)*1e12'
+.meas tran core_pj param='-(charge_vdd+charge_vblp)*vdd*1e12'
 .meas tran row_drivers_pj param='-(charge_vddr*vdd+charge_vpp*vpp)*1e12'
 * the row drivers serve the 16 column groups of the bank row
 .meas tran cycle_pj param='core_pj+row_drivers_pj/16'
 
 * idle: the sequencer holds PRE, EQ and ISO once the pattern is done
-.meas tran idle_vdd avg i(vdd) from=450n to=480n
-.meas tran idle_vddr avg i(vddr) from=450n to=480n
-.meas tran idle_vpp avg i(vpp) from=450n to=480n
-.meas tran idle_vblp avg i(vblp) from=450n to=480n
+.meas tran idle_vdd avg i(vdd) from=530n to=560n
+.meas tran idle_vddr avg i(vddr) from=530n to=560n
+.meas tran idle_vpp avg i(vpp) from=530n to=560n
+.meas tran idle_vblp avg i(vblp) from=530n to=560n
 .meas tran idle_ua param='-(idle_vdd+idle_vddr+idle_vpp+idle_vblp)*1e6'
 
-.meas tran done find v(DONE) at=440n
-.meas tran right find v(CORRECT0) at=440n
+.meas tran done find v(DONE) at=520n
+.meas tran right find v(CORRECT0) at=520n
 .end

@@ -12,16 +12,16 @@ xsequencer CLK Q_L_T Q_L_M Q_L_B Q_C_T Q_C_M Q_C_B Q_R_T Q_R_M Q_R_B
 + CORRECT6 CORRECT5 CORRECT4 CORRECT3 CORRECT2 CORRECT1 CORRECT0 DONE CYCLE sequencer_function
 
 .option num_threads=1
-.tran 1n 5.1u
+.tran 1n 6.03u
 .save v(CORRECT6) v(CORRECT5) v(CORRECT4) v(CORRECT3) v(CORRECT2) v(CORRECT1) v(CORRECT0) v(DONE)
 
-.meas tran done find v(DONE) at=5.09u
-.meas tran bit6 find v(CORRECT6) at=5.09u
-.meas tran bit5 find v(CORRECT5) at=5.09u
-.meas tran bit4 find v(CORRECT4) at=5.09u
-.meas tran bit3 find v(CORRECT3) at=5.09u
-.meas tran bit2 find v(CORRECT2) at=5.09u
-.meas tran bit1 find v(CORRECT1) at=5.09u
-.meas tran bit0 find v(CORRECT0) at=5.09u
+.meas tran done find v(DONE) at=6.02u
+.meas tran bit6 find v(CORRECT6) at=6.02u
+.meas tran bit5 find v(CORRECT5) at=6.02u
+.meas tran bit4 find v(CORRECT4) at=6.02u
+.meas tran bit3 find v(CORRECT3) at=6.02u
+.meas tran bit2 find v(CORRECT2) at=6.02u
+.meas tran bit1 find v(CORRECT1) at=6.02u
+.meas tran bit0 find v(CORRECT0) at=6.02u
 .meas tran correct_reads param='floor(done/vdd+0.5)*(64*floor(bit6/vdd+0.5)+32*floor(bit5/vdd+0.5)+16*floor(bit4/vdd+0.5)+8*floor(bit3/vdd+0.5)+4*floor(bit2/vdd+0.5)+2*floor(bit1/vdd+0.5)+floor(bit0/vdd+0.5))'
 .end

@@ -17,19 +17,19 @@ iprobe 0 sn_cap pwl(0 0 1n 0 1.1n 1u 11n 1u 11.1n 0)
 xcap_store sn_cap VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
 .option num_threads=1
-.tran 1n 640n
+.tran 1n 1010n
 
 .include $ROOT/benches/include/signal_measures.spice
 
-* transfer ratio of column T, read of the level 3 cell of section L row 0 (cycle 4)
-.meas tran cell_before find v(xcolumn.xl.xsection.xarray.st0t) at=467.3n
-.meas tran line_before find v(xcolumn.xl.xsection.at0) at=467.3n
-.meas tran line_after find v(xcolumn.xl.xsection.at0) at=477.3n
+* transfer ratio of column T, read of the level 3 cell of section R row 0 (cycle 5)
+.meas tran cell_before find v(xcolumn.xr.xsection.xarray.st0t) at=682.3n
+.meas tran line_before find v(xcolumn.xr.xsection.at0) at=682.3n
+.meas tran line_after find v(xcolumn.xr.xsection.at0) at=697.3n
 .meas tran transfer_ratio param='(line_after-line_before)/(cell_before-line_before)'
 .meas tran vc_step find v(sn_cap) at=20n
 .meas tran cell_ff param='10/vc_step'
 .meas tran cbl_ff param='cell_ff*(1-transfer_ratio)/(3*transfer_ratio)'
-.meas tran done find v(DONE) at=639n
+.meas tran done find v(DONE) at=1009n
 * an unfinished pattern voids the figure
 .meas tran worst_signal_mv param='done > vdd/2 ? worst_raw_mv : -1000'
 .end

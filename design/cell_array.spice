@@ -89,31 +89,4 @@ xim1 BM1 AM1 ISO ISOB VDD VSS tgate
 xib0 BB0 AB0 ISO ISOB VDD VSS tgate
 xib1 BB1 AB1 ISO ISOB VDD VSS tgate
 
-* estimated wire: 40 um of metal 1 a sub-bitline, 15 um to each amplifier
-cwt0 BT0 VSS 4f
-cwt1 BT1 VSS 4f
-cwm0 BM0 VSS 4f
-cwm1 BM1 VSS 4f
-cwb0 BB0 VSS 4f
-cwb1 BB1 VSS 4f
-cwat0 AT0 VSS 1.5f
-cwat1 AT1 VSS 1.5f
-cwam0 AM0 VSS 1.5f
-cwam1 AM1 VSS 1.5f
-cwab0 AB0 VSS 1.5f
-cwab1 AB1 VSS 1.5f
-
-* estimated wire: switch controls across the section, about 30 um each
-cwgen GEN VSS 3f
-cwgenb GENB VSS 3f
-cwref0 REF0 VSS 3f
-cwref0b REF0B VSS 3f
-cwref1 REF1 VSS 3f
-cwref1b REF1B VSS 3f
-cwswt0 SWT0 VSS 3f
-cwswt0b SWT0B VSS 3f
-cwswt1 SWT1 VSS 3f
-cwswt1b SWT1B VSS 3f
-cwiso ISO VSS 3f
-cwisob ISOB VSS 3f
 .ends cell_array

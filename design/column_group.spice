@@ -99,13 +99,14 @@ xl L_WL0 L_WL1 L_WL2 L_WL3 L_RW0 L_RW1 L_GW0 L_GW1
 + TRIM_L_B3 TRIM_L_B2 TRIM_L_B1 TRIM_L_B0
 + VSS VBLP VSS lt0 lt1 lm0 lm1 lb0 lb1 ct0 ct1 cm0 cm1 cb0 cb1 VDD VDDR VPP VBLP VSS section_row
 
-* section C: generates VDD/2
+* section C: generates VDD/2 from VSS, VBLP and VDD, like L and R, so that its generate switches
+* pass rails on T and B and a dead-zone residue on M is divided by three in Share
 xc C_WL0 C_WL1 C_WL2 C_WL3 C_RW0 C_RW1 C_GW0 C_GW1
 + gen_line genb_line ref0_line ref0b_line ref1_line ref1b_line swt0_line swt0b_line swt1_line swt1b_line iso_line isob_line pre_line preb_line eq_line eqb_line sae_line sapb_line we_line
 + D_C_T D_C_M D_C_B Q_C_T Q_C_M Q_C_B
 + TRIM_C_T3 TRIM_C_T2 TRIM_C_T1 TRIM_C_T0 TRIM_C_M3 TRIM_C_M2 TRIM_C_M1 TRIM_C_M0
 + TRIM_C_B3 TRIM_C_B2 TRIM_C_B1 TRIM_C_B0
-+ VBLP VBLP VBLP ct0 ct1 cm0 cm1 cb0 cb1 rt0 rt1 rm0 rm1 rb0 rb1 VDD VDDR VPP VBLP VSS section_row
++ VSS VBLP VDD ct0 ct1 cm0 cm1 cb0 cb1 rt0 rt1 rm0 rm1 rb0 rb1 VDD VDDR VPP VBLP VSS section_row
 
 * section R: generates 5VDD/6
 xr R_WL0 R_WL1 R_WL2 R_WL3 R_RW0 R_RW1 R_GW0 R_GW1

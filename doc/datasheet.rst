@@ -6,7 +6,8 @@ charge-sharing scheme. A bank has 16 column groups of 48 columns and 12 data row
 and the macro has eight banks (9216 bits). One row access activates the 48 cells of one bank
 row. This datasheet describes the column group, which is the circuit that is simulated and
 signed off. Every figure below is from ``signoff run signoff/mldram.toml`` on the schematic
-(the core is not drawn yet), at the corner named, unless stated otherwise.
+(the section is not assembled from its drawn blocks yet), at the corner named, unless stated
+otherwise.
 
 Operating conditions
 --------------------
@@ -51,11 +52,11 @@ mode[1:0]   in        0 read, 1 write, 2 trim
 section[1:0] in       0 L, 1 C, 2 R
 row[1:0]    in        data row of the section; odd rows are complement rows
 wdata[5:0]  in        levels of columns T (bits 1:0), M (3:2) and B (5:4)
-rdata[5:0]  out       levels read, same order, valid from step 13 of the cycle
+rdata[5:0]  out       levels read, same order, valid from step 16 of the cycle
 busy        out       high while a cycle runs
 =========== ========= ========================================================================
 
-A read or write cycle takes 21 steps (105 ns). A write cycle reads the old data first and
+A read or write cycle takes 25 steps (125 ns). A write cycle reads the old data first and
 returns it on ``rdata``. The trim cycle takes 16 steps, and its nine comparator outputs are
 read by the trim procedure. The trim codes are static inputs of the core (TRIM3 sign, TRIM2
 to TRIM0 magnitude), one code an amplifier.

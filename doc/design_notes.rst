@@ -106,6 +106,29 @@ With regular-Vt minimum transmission gates the function pattern read three level
 At 1.62 V and -40 C with slow devices, a regular-Vt gate passing 0.81 V is about 870 kohm, because both devices are near their thresholds, so sharing along the bitline did not finish in the Signal phase.
 Low-Vt devices on both sides brought this to 48 kohm and the signal at ss_cold to 79 mV (nominal run).
 
+Dead zone of the switches near VBLP at ss_cold
+----------------------------------------------
+
+With the low-Vt NMOS switches the signal at ss_cold still spread from 35.2 to 57.2 mV over five samples (CI run).
+A DC sweep of one switch at ss_cold shows why: near VBLP + 0.1 V neither device has overdrive, and the 0.84 um horizontal switch rises from 32 kohm at 0.8 V to 394 kohm at 0.9 V (810 kohm for a 0.42 um generate switch), against a 12 kohm peak at tt.
+Charge shared along the bitline stopped at the first horizontal switch (a level-2 read of L left 0.99, 0.87 and 0.83 V on the L, C and R amplifiers), and section C's reference kept 20 to 50 mV of the previous cycle, because its generate switches had to pass VBLP itself and the reference cell had held a high level as a balance cell.
+Section C now generates VDD/2 from VSS, VBLP and VDD as L and R do, Generate and Share last two steps each and Signal three, and the read cycle is 24 steps.
+The worst signal at ss_cold rose to 52.2 to 71.8 mV (six-cycle pattern, five samples, schematic).
+The dead zone itself remains: a review run without mismatch still finds a level-2 read of L 51.5 mV at C's amplifier after three Signal steps and 74.5 mV after seven.
+
+Channel charge of boosted switches
+----------------------------------
+
+Switch controls boosted to VPP on thick-oxide NMOS remove the dead zone (6 to 17 kohm at ss_cold) but were not built.
+The thick device's channel at VPP holds 1.9 fC against 0.6 fC for the low-Vt one, so at Split, where the data and reference groups lose different numbers of switch halves, the signal fell to 40.8 mV at sf_hot and 29.1 mV at fs_cold, and the charge of ISO lowered the isolated amplifier nodes by about 90 mV, which cut section L's trim leverage.
+
+Switch charge at Split
+----------------------
+
+In the old order PRE opened first and the other pair of sub-bitlines a step later, so the charge of the opening SWT and REF halves stayed on the lines.
+The data group of a true-row read loses REF0 halves (one on T and B, two on M) and the reference group SWT1 halves (one in L, two in C), which a review measured as up to 16.6 mV of differential error at sf_hot.
+The other pair now opens while PRE and EQ still hold every line at VBLP, and PRE opens a step later; the same measurement gives 1.7 mV.
+
 Low-Vt PMOS leakage at ff_hot
 -----------------------------
 
@@ -138,11 +161,40 @@ Trim at the slow and hot corners
 The trim search runs at 1.8 V and 27 C on the corner's process, and a probe right at an amplifier's offset can leave the latch near its metastable point when Q is read ten nanoseconds after SAE.
 The script first stopped on such a probe. It now decides it at half the supply like any other and reports it.
 At ss_cold the residuals at the corner's own supply and temperature still reach 17.7 mV, the untrimmed offsets reach 34 mV against a range of about 16 mV in section L, and one sample each at ss_cold, ff_hot and sf_hot stops because a candidate code's offset falls outside its bisection window (CI run).
-These rows are reported, not limits, and they are left for the trim range and the read time of the trim cycle to be revisited.
+These rows are reported, not limits.
+A window that misses the flip is now doubled from its last probe, on the side that no probe reached, and searched again, up to three times, so no sample ends unmeasured.
 
 Planted storage-diffusion fault not caught
 ------------------------------------------
 
 A planted fault that gives the storage side of the access device ten times the smallest contacted diffusion was aimed at the droop row, but the droop at ff_hot came out 49.1 mV against 50.6 mV without it (CI run, ``faults`` check).
-The junction replica of the droop bench puts 4.0 pA of the 25 pA total in the junction, so a tenfold area should have added some 70 mV.
-The cause is not found yet. The fault stays in the configuration as a listed miss, and a second circuit fault (the access device left at the kit's minimum length) is caught by the same row at 245 mV.
+The junction replica of the droop bench put 4.0 pA of the 25 pA total in the junction, so a tenfold area should have added some 70 mV.
+
+That 4.0 pA was the simulator's, not the junction's.
+ngspice puts gmin (1e-12 S by default) across every junction, and the replica has two junctions at 1.95 V.
+An operating point of one g5v0d10v5 device at ff_hot with both diffusions on a 1.95 V node and no channel (gate at 0 V) gives 3.92 pA with zero drawn area, 4.06 pA with the cell's storage diffusion (0.256 um2, 2.06 um) and 5.60 pA with ten times that area and perimeter.
+The storage diffusion's own leakage is therefore 0.14 pA, the tenfold one 1.7 pA, and the droop is set by the channel.
+The larger diffusion also adds junction capacitance to the storage node, which slows the droop by more than the extra 1.5 pA speeds it.
+With gmin at 1e-15 S in the droop bench (ff_hot, schematic) the junction part reads 0.16 pA and the channel 23.4 pA, the droop is 46.9 mV, and the planted fault gives 45.7 mV.
+A storage-diffusion slip of this size is therefore not visible in any droop figure of this cell.
+The fault stays in the configuration as a listed miss, and a second circuit fault (the access device left at the kit's minimum length) is caught by the same row at 245 mV.
+
+Restore of level 2 in section R at ss_cold
+------------------------------------------
+
+Once the signal pattern wrote section R, level 2 came back 203 mV low in R's column M at ss_cold (signal bench, three samples, the 24-step cycle), because Restore shared the three units through SWT0 for one step only, and the charge from L reached R through two switches in the dead zone near VBLP.
+Restore now shares for two steps before the word line closes (25-step cycle), and the same error is 99 mV.
+
+Drawn wire above the budget
+---------------------------
+
+The first drawn cell array carried 18.8 to 20.9 fF of wire a sub-bitline, and the first drawn amplifier 24 fF on each input, against the plan's 4 fF and 1.5 fF.
+Switches without their own guard rings, wired on local interconnect and packed at the line ends, and cells staggered in two sub-rows brought the array to 6.5 fF on M and 8.5 to 8.8 fF on T and B; a compact amplifier reached 5.1 fF.
+With those values in the schematic's estimates the function pattern misread one level at ss_cold (``function`` bench, ss_cold, schematic, cycle 15), so the schematic keeps the budget and the layout must come down to it.
+T and B stay 2.2 fF heavier than M because of their REF climbs, which also tilts the references of L and R toward the rails.
+
+Solver time of the column group
+-------------------------------
+
+The eight-cycle signal pattern took 447 s at tt against 217 s for the old six-cycle one (same load, nominal run): 38% more iterations and 49% more time an iteration, the latter from the added devices of the PMOS-trimmed amplifier that was tried then (doc/attempts/trim.rst).
+ngspice's KLU solver halves the column group's run time on this matrix (210 s against 426 s for the same run), and the worst signal moved by 0.8 mV (79.8 against 80.6 mV), so the column-group benches now use it.

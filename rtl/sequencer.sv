@@ -21,8 +21,8 @@ module sequencer (
 );
 
   localparam logic [1:0] READ = 2'd0, WRITE = 2'd1, TRIM = 2'd2;
-  localparam logic [4:0] ACCESS_LAST = 5'd20, TRIM_LAST = 5'd15;
-  localparam logic [4:0] ACCESS_SAMPLE = 5'd12;
+  localparam logic [4:0] ACCESS_LAST = 5'd24, TRIM_LAST = 5'd15;
+  localparam logic [4:0] ACCESS_SAMPLE = 5'd15;
 
   // cycle state
   logic [4:0] step;
@@ -110,21 +110,22 @@ module sequencer (
       trim_rows = during(k, 8, 12);
       sae       = during(k, 12, 13);
     end else begin
-      // ref_line and swt_line stay with the addressed row's side, the other pair opens at split
-      gen           = k == 5'd1;
-      all_rows      = during(k, 1, 3);
-      ref_other     = during(k, 3, 6);
-      ref_line      = during(k, 3, 9);
-      swt_other     = during(k, 5, 6);
-      swt_line      = during(k, 5, 9) || during(k, 17, 18);
-      iso           = during(k, 5, 9) || during(k, 14, 15) || k == 5'd20;
-      pre           = k == 5'd5 || k == 5'd20;
-      eq            = k == 5'd5 || k == 5'd20;
-      wordline      = during(k, 8, 17);
-      reference_row = during(k, 8, 11);
-      balance_row   = during(k, 14, 17);
-      sae           = during(k, 11, 18);
-      we            = next_mode == WRITE && during(k, 13, 14);
+      // ref_line and swt_line stay with the addressed row's side; the other pair opens
+      // while PRE still holds the lines, so that precharge takes its switches' channel charge
+      gen           = during(k, 1, 2);
+      all_rows      = during(k, 1, 5);
+      ref_other     = during(k, 4, 7);
+      ref_line      = during(k, 4, 12);
+      swt_other     = k == 5'd7;
+      swt_line      = during(k, 7, 12) || during(k, 20, 22);
+      iso           = during(k, 7, 12) || during(k, 17, 18) || k == 5'd24;
+      pre           = during(k, 7, 8) || k == 5'd24;
+      eq            = during(k, 7, 8) || k == 5'd24;
+      wordline      = during(k, 10, 21);
+      reference_row = during(k, 10, 14);
+      balance_row   = during(k, 17, 21);
+      sae           = during(k, 14, 22);
+      we            = next_mode == WRITE && during(k, 16, 17);
     end
 
     balance_section = 3'b111 & ~(3'b001 << next_section);

@@ -9,7 +9,7 @@ if command -v apt-get >/dev/null && [ "$(id -u)" = 0 ]; then
 fi
 
 missing=0
-for tool in signoff ngspice iverilog vvp tclsh patch make; do
+for tool in signoff ngspice iverilog vvp tclsh patch make magic netgen klayout; do
   if ! command -v "$tool" >/dev/null; then
     echo "missing tool: $tool"
     missing=1

@@ -96,18 +96,18 @@ def read_cycle():
             raise SystemExit("ngspice failed")
         data = read_raw(os.path.join(folder, "signal.raw"))
     time = data["time"] * 1e9
-    # cycle 4 reads L row 0 (levels 3 2 1), cycle 5 reads C row 3 (0 1 2); column T
+    # cycle 5 reads R row 0 (levels 3 2 1), cycle 7 reads R row 1 (0 1 2); column T
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.4), sharey=True)
-    for axis, cycle, title in ((axes[0], 4, "true row, level 3 (cycle 4)"),
-                               (axes[1], 5, "complement row, level 0 (cycle 5)")):
-        start = 7.55 + 105 * cycle
-        window = (time > start + 25) & (time < start + 70)
+    for axis, cycle, title in ((axes[0], 5, "true row, level 3 (cycle 5)"),
+                               (axes[1], 7, "complement row, level 0 (cycle 7)")):
+        start = 7.55 + 125 * cycle
+        window = (time > start + 30) & (time < start + 85)
         for section, colour in zip("lcr", ("tab:blue", "tab:green", "tab:red")):
             axis.plot(time[window] - start, data[f"v(xcolumn.x{section}.xsection.at0)"][window],
                       color=colour, label=f"{section.upper()} true")
             axis.plot(time[window] - start, data[f"v(xcolumn.x{section}.xsection.at1)"][window],
                       color=colour, linestyle="--", label=f"{section.upper()} complement")
-        for step, name, height in ((8, "Signal", 1.75), (10, "Isolate", 1.6), (11, "Sense", 1.45)):
+        for step, name, height in ((10, "Signal", 1.75), (13, "Isolate", 1.6), (14, "Sense", 1.45)):
             axis.axvline(5 * step, color="grey", linewidth=0.6)
             axis.text(5 * step + 0.3, height, name, fontsize=7)
         axis.set_title(title, fontsize=9)

@@ -3,20 +3,22 @@
 # usage: tclsh tools/signal_measures.tcl > benches/include/signal_measures.spice
 
 set step 5e-9
-set cycle_length 105e-9
+set cycle_length 125e-9
 set first_step 7.55e-9
-# end of Isolate, just before the amplifiers are enabled (step 11 of the cycle)
-set sense_step 11
+# end of Isolate, just before the amplifiers are enabled (step 14 of the cycle)
+set sense_step 14
 set sample_lead 0.2e-9
 
 # cycles of the signal pattern: section, row, levels written and levels read in columns T M B
 set pattern {
     {L 0 {0 1 2} {}}
+    {R 0 {3 2 1} {}}
     {C 3 {3 2 1} {}}
+    {R 1 {0 1 2} {}}
     {L 0 {3 2 1} {0 1 2}}
+    {R 0 {} {3 2 1}}
     {C 3 {0 1 2} {3 2 1}}
-    {L 0 {} {3 2 1}}
-    {C 3 {} {0 1 2}}
+    {R 1 {} {0 1 2}}
 }
 
 proc node {section name} {

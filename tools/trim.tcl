@@ -6,29 +6,15 @@ namespace eval trim {
     variable amplifiers {L_T L_M L_B C_T C_M C_B R_T R_M R_B}
     variable sections {L C R}
 
-    # step of the control table, and the trim cycle in steps (inclusive ranges)
+    # the trim cycle's steps, as in benches/include/trim_cycle.spice
     variable step_ns 5.0
     variable start_ns 5.0
-    variable table {
-        GEN   {{1 1}}
-        RW    {{1 3} {8 12}}
-        GW    {{1 3}}
-        REF0  {{3 10}}
-        REF1  {{3 10}}
-        SWT0  {{5 6}}
-        SWT1  {{5 6}}
-        ISO   {{-1 -1} {5 10}}
-        PRE   {{-1 -1} {5 5}}
-        EQ    {{-1 -1} {5 9}}
-        SAE   {{12 13}}
-    }
     variable isolate_step 11
     variable sense_step 12
     variable read_step 13
 
     # bench-only input step: applied after isolate, read just before SAE
     variable step_at_ns 1.5
-    variable coupling_ff 1.0
     variable edge_ns 0.1
 
     # measured input difference per volt of step amplitude (tt), and the bisection spans in mV;
@@ -42,6 +28,7 @@ namespace eval trim {
     variable untrimmed_span 50.0
     variable untrimmed_steps 7
     variable search_steps 4
+    variable widen_rounds 3
     variable residual_limit_mv 4.0
     variable tran_step 1n
 }
@@ -112,7 +99,34 @@ proc trim::bisect_init {windows} {
     set state [dict create]
     dict for {name window} $windows {
         lassign $window low high
-        dict set state $name [dict create low $low high $high dv_low {} dv_high {} probes {}]
+        dict set state $name [dict create low $low high $high width [expr {$high - $low}] dv_low {} dv_high {} probes {}]
+    }
+    return $state
+}
+
+# amplifiers whose window has not bracketed the flip: every probe gave the same decision
+proc trim::unbracketed {state} {
+    set names {}
+    dict for {name entry} $state {
+        if {[dict get $entry dv_low] eq "" || [dict get $entry dv_high] eq ""} { lappend names $name }
+    }
+    return $names
+}
+
+# a window twice as wide, starting at the last probe, on the side that no probe reached
+proc trim::bisect_widen {state names} {
+    foreach name $names {
+        set entry [dict get $state $name]
+        set width [expr {2.0 * [dict get $entry width]}]
+        if {[dict get $entry dv_high] eq ""} {
+            set low [dict get $entry low]
+            dict set entry high [expr {$low + $width}]
+        } else {
+            set high [dict get $entry high]
+            dict set entry low [expr {$high - $width}]
+        }
+        dict set entry width $width
+        dict set state $name $entry
     }
     return $state
 }
@@ -264,29 +278,6 @@ proc trim::node_names {name} {
     list "$prefix.a${column}0" "$prefix.a${column}1"
 }
 
-proc trim::pwl_points {ranges supply} {
-    variable step_ns
-    variable start_ns
-    variable edge_ns
-    set points [list 0 0]
-    foreach range $ranges {
-        lassign $range first last
-        set on [expr {$start_ns + $first * $step_ns}]
-        set off [expr {$start_ns + ($last + 1) * $step_ns}]
-        if {$on <= 0} {
-            set points [list 0 $supply]
-        } else {
-            lappend points ${on}n 0 [expr {$on + $edge_ns}]n $supply
-        }
-        lappend points ${off}n $supply [expr {$off + $edge_ns}]n 0
-    }
-    return $points
-}
-
-proc trim::pwl {ranges supply} {
-    return "pwl([join [pwl_points $ranges $supply] { }])"
-}
-
 proc trim::step_points {amplitude} {
     variable start_ns
     variable step_ns
@@ -295,33 +286,6 @@ proc trim::step_points {amplitude} {
     variable edge_ns
     set on [expr {$start_ns + $isolate_step * $step_ns + $step_at_ns}]
     list 0 0 ${on}n 0 [expr {$on + $edge_ns}]n $amplitude
-}
-
-# subcircuit text of a file and its includes; files whose subcircuits are all defined already are left out
-proc trim::hierarchy {file definedName} {
-    upvar 1 $definedName defined
-    set handle [open $file]
-    set text [read $handle]
-    close $handle
-    set own {}
-    foreach {- name} [regexp -all -inline -line {^\s*\.subckt\s+(\S+)} $text] {
-        lappend own [string tolower $name]
-    }
-    set inline [expr {[llength $own] == 0}]
-    foreach name $own {
-        if {[lsearch -exact $defined $name] < 0} { set inline 1 }
-    }
-    if {!$inline} { return "" }
-    lappend defined {*}$own
-    set result ""
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> path]} {
-            append result [hierarchy [file join [file dirname $file] [string trim $path {"'}]] defined]
-        } else {
-            append result $line \n
-        }
-    }
-    return $result
 }
 
 proc trim::defined_subckts {file} {
@@ -336,109 +300,23 @@ proc trim::defined_subckts {file} {
     return $names
 }
 
-proc trim::subckt_ports {file name} {
-    set handle [open $file]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text " " text
-    foreach line [split $text \n] {
-        if {[regexp -nocase "^\\s*\\.subckt\\s+$name\\s+(.*)\$" $line -> ports]} {
-            return [lsearch -all -inline -not -glob [regexp -all -inline {\S+} $ports] *=*]
-        }
-    }
-    error "no subcircuit $name in $file"
-}
-
-proc trim::write_deck {path header netlist root vpp} {
-    variable amplifiers
-    variable table
-    variable start_ns
-    variable step_ns
-    variable isolate_step
-    variable step_at_ns
-    variable edge_ns
-    variable coupling_ff
-
+# the kit's header and sign-off's netlist, the design files that the netlist does not define, and the plain trim deck
+proc trim::write_deck {path header netlist root} {
     set deck "trim: column group trim cycle\n"
     append deck ".include $header\n"
     if {$netlist ne ""} { append deck ".include $netlist\n" }
     set defined [defined_subckts $netlist]
     foreach cell {cell_array sense_amp precharge wordline_driver control_driver section column_group} {
-        append deck [hierarchy [file join $root design $cell.spice] defined]
-    }
-
-    append deck "\n.option klu bypass=1\n"
-
-    append deck "\n* supplies through their source impedances\n"
-    append deck "v_vdd vdd_src 0 1.8\nrvdd vdd_src VDD 0.5\ncvdd VDD 0 200p\n"
-    append deck "v_vpp vpp_src 0 $vpp\nrvpp vpp_src VPP 5\ncvpp VPP 0 20p\n"
-    append deck "v_vblp vblp_src 0 0.9\nrvblp vblp_src VBLP 20\ncvblp VBLP 0 10p\n"
-    append deck "vss VSS 0 0\n"
-
-    append deck "\n* trim cycle controls, 100 ps edges through 100 ohm\n"
-    set rows [dict create RW {} GW {}]
-    foreach section {L C R} {
-        foreach row {0 1} {
-            dict lappend rows RW ${section}_RW$row
-            dict lappend rows GW ${section}_GW$row
+        set file [file join $root design $cell.spice]
+        set missing 0
+        foreach name [defined_subckts $file] {
+            if {[lsearch -exact $defined $name] < 0} { set missing 1 }
         }
+        if {$missing} { append deck ".include $file\n" }
     }
-    variable control_pins [dict create]
-    dict for {signal ranges} $table {
-        set wave [pwl $ranges 1.8]
-        set pins [expr {[dict exists $rows $signal] ? [dict get $rows $signal] : [list $signal]}]
-        dict set control_pins $signal $pins
-        foreach pin $pins {
-            append deck "v_$pin ${pin}_src 0 $wave\nr_$pin ${pin}_src $pin 100\n"
-        }
-    }
-    append deck "\n* idle inputs\n"
-    set idle {WE}
-    foreach section {L C R} {
-        foreach row {WL0 WL1 WL2 WL3} { lappend idle ${section}_$row }
-        foreach column {T M B} { lappend idle D_${section}_$column }
-    }
-    foreach pin $idle { append deck "r_$pin $pin VSS 100\n" }
-
-    append deck "\n* trim pins, static levels through the register's output resistance\n"
-    foreach name $amplifiers {
-        foreach bit {3 2 1 0} {
-            append deck "v_TRIM_$name$bit TRIM_$name${bit}_src 0 0\n"
-            append deck "r_TRIM_$name$bit TRIM_$name${bit}_src TRIM_$name$bit 1k\n"
-        }
-    }
-
-    append deck "\n* bench only: differential input step through ${coupling_ff} fF onto the isolated amplifier nodes\n"
-    set wave "pwl([join [step_points 0] { }])"
-    foreach name $amplifiers {
-        lassign [node_names $name] true complement
-        append deck "v_STEPP_$name stepp_${name}_src 0 $wave\n"
-        append deck "v_STEPN_$name stepn_${name}_src 0 $wave\n"
-        append deck "r_STEPP_$name stepp_${name}_src stepp_$name 100\n"
-        append deck "r_STEPN_$name stepn_${name}_src stepn_$name 100\n"
-        append deck "c_STEPP_$name stepp_$name $true ${coupling_ff}f\n"
-        append deck "c_STEPN_$name stepn_$name $complement ${coupling_ff}f\n"
-    }
-
-    append deck "\n* column group; extra supply ports (the drivers' own rail) share VDD\n"
-    set known [list GEN REF0 REF1 SWT0 SWT1 ISO PRE EQ SAE WE VDD VPP VBLP VSS {*}[dict get $rows RW] {*}[dict get $rows GW] {*}$idle]
-    foreach name $amplifiers {
-        lappend known Q_$name
-        foreach bit {3 2 1 0} { lappend known TRIM_$name$bit }
-    }
-    set ports {}
-    foreach port [subckt_ports [file join $root design column_group.spice] column_group] {
-        if {[lsearch -exact $known $port] >= 0} {
-            lappend ports $port
-        } elseif {[string match VDD* $port]} {
-            lappend ports VDD
-        } else {
-            error "column_group port $port has no bench connection"
-        }
-    }
-    append deck "xcolumn [join $ports { }] column_group\n"
+    append deck ".option klu bypass=1\n"
+    append deck ".include [file join $root benches include trim_cycle.spice]\n"
     append deck ".end\n"
-
     set handle [open $path w]
     puts -nonewline $handle $deck
     close $handle
@@ -497,13 +375,6 @@ proc trim::cycle {supply temperature vpp codes amplitudes} {
     set commands {}
     foreach {source value} [list v_vdd $supply v_vblp [expr {$supply / 2.0}] v_vpp $vpp] {
         lappend commands "alter $source dc = $value"
-    }
-    variable table
-    variable control_pins
-    dict for {signal ranges} $table {
-        foreach pin [dict get $control_pins $signal] {
-            lappend commands "alter @v_[string tolower $pin]\[pwl\] = \[ [join [pwl_points $ranges $supply] { }] \]"
-        }
     }
     foreach name $amplifiers {
         set lower [string tolower $name]
@@ -566,11 +437,27 @@ proc trim::zero_amplitudes {} {
     return $result
 }
 
+# a window that misses the flip is widened and searched again, up to widen_rounds times
 proc trim::measure_offsets {supply temperature vpp codes windows steps} {
+    variable widen_rounds
     set state [bisect_init $windows]
     for {set i 0} {$i < $steps} {incr i} {
         lassign [cycle $supply $temperature $vpp $codes [bisect_amplitudes $state]] decisions differences
         set state [bisect_update $state $decisions $differences]
+    }
+    for {set round 0} {$round < $widen_rounds} {incr round} {
+        set missing [unbracketed $state]
+        if {[llength $missing] == 0} break
+        puts stderr "widened: $missing"
+        set state [bisect_widen $state $missing]
+        set part [dict filter $state script {name entry} {expr {$name in $missing}}]
+        for {set i 0} {$i < $steps} {incr i} {
+            set amplitudes [dict merge [bisect_amplitudes $state] [bisect_amplitudes $part]]
+            lassign [cycle $supply $temperature $vpp $codes $amplitudes] decisions differences
+            set part [bisect_update $part [dict filter $decisions script {name value} {expr {$name in $missing}}] \
+                          [dict filter $differences script {name value} {expr {$name in $missing}}]]
+        }
+        set state [dict merge $state $part]
     }
     bisect_offsets $state
 }
@@ -609,7 +496,7 @@ proc trim::run {} {
     }
 
     set deck [file join $directory trim.sp]
-    write_deck $deck $setting(HEADER) $setting(NETLIST) $root 3.3
+    write_deck $deck $setting(HEADER) $setting(NETLIST) $root
     open_session $deck [file join $directory ngspice.log]
 
     # search at 1.8 V and 27 C

@@ -4,8 +4,9 @@
 .include $ROOT/design/column_group.spice
 
 * the bridges would cut the truncation tolerance to 1 and triple the time points, so the analog default of 7 is kept
-* bypass skips a device whose terminals moved less than the tolerances, which halves the run time
-.option xtrtol=7 bypass=1
+* bypass skips a device whose terminals moved less than the tolerances, which halves the run time;
+* KLU halves it again on this matrix (worst signal at tt within 0.9 mV of the default solver)
+.option xtrtol=7 bypass=1 klu
 
 * supplies through their source impedances, with the chip's decoupling
 vdd vdd_src 0 {vdd}

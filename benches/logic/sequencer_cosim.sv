@@ -77,7 +77,7 @@ module sequencer_cosim #(
     int length, x;
     logic [1:0] got;
     string name;
-    length = m == TRIM ? 16 : 21;
+    length = m == TRIM ? 16 : 25;
     name = m == TRIM ? "trim" : m == WRITE ? "write" : "read";
     start <= 1'b1;
     mode <= m;
@@ -88,7 +88,7 @@ module sequencer_cosim #(
     start <= 1'b0;
     toggle <= !toggle;
 
-    repeat (14) @(posedge clk);
+    repeat (17) @(posedge clk);
     if (m == TRIM)
       $display("%0t cycle %0d trim Q_L=%b%b%b Q_C=%b%b%b Q_R=%b%b%b", $time, cycles,
                Q_L_T, Q_L_M, Q_L_B, Q_C_T, Q_C_M, Q_C_B, Q_R_T, Q_R_M, Q_R_B);
@@ -113,7 +113,7 @@ module sequencer_cosim #(
       $display("%0t cycle %0d %s section %s row %0d data %s", $time, cycles, name,
                s == 0 ? "L" : s == 1 ? "C" : "R", r, show(word));
 
-    repeat (length - 15) @(posedge clk);
+    repeat (length - 18) @(posedge clk);
     cycles++;
   endtask
 
@@ -142,13 +142,16 @@ module sequencer_cosim #(
       for (int r = 0; r < 4; r++)
         for (int s = 0; s < 3; s++) cycle(READ, s, r, 6'd0, 1, level_word(s, r, 1));
     end else if (pattern == "signal") begin
-      // each write's own Sense reads the previous data, so four levels of both row kinds need six cycles
+      // a true row of L, a complement row of C and both kinds of row of R, each written then
+      // read; a write's own Sense reads the previous data, and no two cycles in a row share a section
       cycle(WRITE, 0, 0, 6'b100100, 0, 6'd0);
+      cycle(WRITE, 2, 0, 6'b011011, 0, 6'd0);
       cycle(WRITE, 1, 3, 6'b011011, 0, 6'd0);
+      cycle(WRITE, 2, 1, 6'b100100, 0, 6'd0);
       cycle(WRITE, 0, 0, 6'b011011, 1, 6'b100100);
+      cycle(READ, 2, 0, 6'd0, 1, 6'b011011);
       cycle(WRITE, 1, 3, 6'b100100, 1, 6'b011011);
-      cycle(READ, 0, 0, 6'd0, 1, 6'b011011);
-      cycle(READ, 1, 3, 6'd0, 1, 6'b100100);
+      cycle(READ, 2, 1, 6'd0, 1, 6'b100100);
     end else if (pattern == "access") begin
       cycle(WRITE, 1, 0, 6'b100011, 0, 6'd0);
       cycle(READ, 1, 0, 6'd0, 1, 6'b100011);

@@ -6,20 +6,20 @@ module sequencer_tb;
 
   // expected waveforms of a true-row access, one character a step
   //                            step 0         1         2
-  //                                 012345678901234567890
-  string PRE_EQ_WAVE = "000001000000000000001";
-  string ISO_WAVE    = "000001111100001100001";
-  string GEN_WAVE    = "010000000000000000000";
-  string REF0_WAVE   = "000111100000000000000";
-  string REF1_WAVE   = "000111111100000000000";
-  string SWT0_WAVE   = "000001111100000001100";
-  string SWT1_WAVE   = "000001100000000000000";
-  string WL_WAVE     = "000000001111111111000";
-  string RW1_WAVE    = "011100001111000000000";
-  string BALANCE_WAVE= "011100000000001111000";
-  string DUMMY_WAVE  = "011100000000000000000";
-  string SAE_WAVE    = "000000000001111111100";
-  string WE_WAVE     = "000000000000011000000";
+  //                                 0123456789012345678901234
+  string PRE_EQ_WAVE = "0000000110000000000000001";
+  string ISO_WAVE    = "0000000111111000011000001";
+  string GEN_WAVE    = "0110000000000000000000000";
+  string REF0_WAVE   = "0000111100000000000000000";
+  string REF1_WAVE   = "0000111111111000000000000";
+  string SWT0_WAVE   = "0000000111111000000011100";
+  string SWT1_WAVE   = "0000000100000000000000000";
+  string WL_WAVE     = "0000000000111111111111000";
+  string RW1_WAVE    = "0111110000111110000000000";
+  string BALANCE_WAVE= "0111110000000000011111000";
+  string DUMMY_WAVE  = "0111110000000000000000000";
+  string SAE_WAVE    = "0000000000000011111111100";
+  string WE_WAVE     = "0000000000000000110000000";
 
   // trim cycle
   //                                    0123456789012345
@@ -215,7 +215,7 @@ module sequencer_tb;
                        input logic [5:0] word, input bit busy_start = 0);
     int length, table_errors, earlier_overlaps;
     string name;
-    length = m == TRIM ? 16 : 21;
+    length = m == TRIM ? 16 : 25;
     name = $sformatf("%s section %0d row %0d", m == TRIM ? "trim" : m == WRITE ? "write" : "read",
                      s_addr, r_addr);
     start <= 1'b1;
@@ -244,7 +244,7 @@ module sequencer_tb;
         table_errors++;
         $display("%s step %0d: D %b expected %b", name, k, d_code, thermometer(word, r_addr[0]));
       end
-      if (m != TRIM && k == 13)
+      if (m != TRIM && k == 16)
         judge(rdata === stored[s_addr][r_addr],
               $sformatf("%s: read %h expected %h", name, rdata, stored[s_addr][r_addr]));
     end

@@ -38,9 +38,45 @@ In the CI run of that design the signal is 35.2 to 57.2 mV at ss_cold, 65.4 to 6
 This is the design as it stands.
 The row stays on the pending list with the ss_cold figure.
 
+Attempt 5: switch controls boosted to VPP
+-----------------------------------------
+
+The cause was first isolated with a DC sweep of one switch at ss_cold (kit's ss section, -40 C, 1.62 V, 10 mV across the gate).
+The 0.84 um horizontal switch is 3.0, 32, 394, 167 and 39 kohm at 0.6, 0.8, 0.9, 1.0 and 1.1 V, and the 0.42 um generate switch 810 kohm at 0.9 V, because near VBLP + 0.1 V neither device has overdrive.
+At tt the same switch peaks at 12 kohm.
+In the signal bench at ss_cold a level-2 read of section L reached 0.99, 0.87 and 0.83 V on the L, C and R amplifiers, and C's own reference sat 20 to 50 mV above VBLP whenever C was read.
+Doubling the Generate, Share and Signal windows (a 25-step cycle) raised the worst signal at ss_cold to 50.8 to 69.5 mV over the five samples but left C's reference at 0.852 V, so the windows alone did not remove the cause.
+
+Every switch of the array was then given a thick-oxide nfet_g5v0d10v5 (0.42/0.5 um) whose gate swings to VPP, driven by a level-shifting driver, which is 6 to 17 kohm across the whole range at ss_cold.
+The worst signal over five samples was 51.4 to 67.8 mV at ss_cold, but 40.8 to 44.2 mV at sf_hot and 29.1 to 38.7 mV at fs_cold (21-step cycle, scratch copy, schematic).
+Turning ISO off a step before SWT and REF made sf_hot worse (32.9 to 39.2 mV).
+A review of this change found the cause: the thick device's channel charge at VPP is 1.9 fC against 0.6 fC for the low-Vt one, the data and reference groups lose different numbers of switch halves at Split, and ISO's charge lowers the isolated amplifier nodes by some 90 mV, which cuts section L's trim range.
+The change was not built.
+
+Attempt 6: reference of section C generated from the rails, longer windows, split under precharge
+-------------------------------------------------------------------------------------------------
+
+Section C now generates VDD/2 like L and R, from VSS on T, VBLP on M and VDD on B, so its generate switches pass rails on two of the three lines.
+With that change and a three-step Signal alone (22-step cycle) the worst signal at ss_cold was 40.8 to 58.3 mV; with two steps each of Generate and Share as well (24 steps) it was 61.0 to 67.2 mV, and C's reference stayed within 10 mV of VBLP (scratch copies, five samples, schematic, the six-cycle pattern).
+The other pair of sub-bitlines then opens while PRE still holds every line, so that precharge absorbs its switches' channel charge, which a review had measured as up to 16.6 mV of differential error at sf_hot in the old order.
+With all three, the worst signal was 52.2 to 71.8 mV at ss_cold and 64.7 to 65.3 mV at sf_hot (24-step cycle, six-cycle pattern).
+This is the design as it stands; its figures at every corner with the eight-cycle pattern, which also reads a true and a complement row of section R, are in the design review and the datasheet.
+
+Attempt 7: reference cells written through a replica of the access device
+-------------------------------------------------------------------------
+
+With Share settled, section R's reference cells hold about 1.47 V at fs_cold in every cycle (signal bench, schematic, R's RW and GW cells probed), against a midpoint of about 1.35 V between the restored levels 2 and 3 (1.11 and 1.60 V, both lowered by the access device's clip of about 0.38 V).
+The generate cells clip like data cells, but the sub-bitlines reach the full VDD and carry that charge into Share.
+Before Share was lengthened the reference cells held about 1.40 V only because Share did not settle, so the level-3 margin against R's reference fell from 55.7 mV to 37.9 to 39.5 mV at fs_cold (five samples) once it did.
+Taking the VDD of R's T and B and C's B generate lines through one nfet_g5v0d10v5 (4.2/0.7 um) with its gate at VPP, a replica of the access device, gave 62.9 to 72.3 mV at fs_cold and 74.8 to 78.8 mV at tt (two samples, scratch copy, schematic).
+A review of the change found that R's reference then depends on the previous cycle (the replica only sources current, so generate cells left high charge the lines themselves: 51 mV of spread at the cell, about 17 mV of signal), that at ss_cold the shared device does not reach VDD within the two generate steps (5 to 7.5 mV of signal lost), and that the one-step trim cycle no longer sets the read's decision levels.
+The change was not built; it needs generate cells returned to one level every cycle, a replica that settles at every corner, and a trim cycle with the read's Generate and Share.
+
 What is left
 ------------
 
-The spread between samples at ss_cold is about 18 mV, against 2.6 mV at tt.
-It is probably the switches' own mismatch, through their channel charge on the isolated amplifier nodes, which grows as their overdrive shrinks, but no run has isolated it yet.
-Wider isolation switches or a switch control above VDD would be the next attempts.
+The switches' dead zone near VBLP + 0.1 V at ss_cold is not removed, only given more time.
+A review of attempt 6 measured, without mismatch, that a level-2 read of section L still leaves C's amplifier at 51.5 mV after three Signal steps, rising to 66.5 mV after five and 74.5 mV after seven, with the sub-bitlines at 930, 896 and 883 mV at the end of Signal.
+That equalization loss (at least 23 mV) is larger than the 15 mV budgeted for level and reference errors, and a fourth Signal step would take read access to about 28 ns against 30 ns.
+The next attempt is boosted horizontal and vertical switches alone, with ISO and GEN left on VDD, ISO opened a step before SWT and REF, and the split order above.
+At fs_cold the row is limited by the access device's clip through section R's reference, and attempt 7 is the step to finish there.

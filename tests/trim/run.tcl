@@ -123,6 +123,52 @@ check "window feeds bisection" {
     dict get [trim::bisect_offsets $state] A
 } 2.3 0.25
 check_error "bisect outside range" {run_bisection {A 20.0} 0.1 0.0 0.12 7} "*outside the bisection range*"
+
+# widening, through measure_offsets itself with the simulation replaced by a model amplifier:
+# the measured difference is 0.1 times the step amplitude, and Q is high above the offset
+proc run_widened {offsets_mv range steps rounds} {
+    set ::model_offsets $offsets_mv
+    rename trim::cycle trim::cycle_ngspice
+    proc trim::cycle {supply temperature vpp codes amplitudes} {
+        set decisions [dict create]
+        set differences [dict create]
+        dict for {name amplitude} $amplitudes {
+            dict set differences $name [expr {0.1 * $amplitude}]
+            dict set decisions $name [expr {0.1 * $amplitude * 1e3 > [dict get $::model_offsets $name]}]
+        }
+        list $decisions $differences
+    }
+    set trim::widen_rounds $rounds
+    set windows [dict map {name offset} $offsets_mv {list [expr {-$range}] $range}]
+    set failed [catch {trim::measure_offsets 1.8 27 3.3 {} $windows $steps} result]
+    rename trim::cycle {}
+    rename trim::cycle_ngspice trim::cycle
+    set trim::widen_rounds 3
+    if {$failed} { error $result }
+    return $result
+}
+check "unbracketed high" {
+    set state [trim::bisect_init {A {-0.1 0.1} B {-0.1 0.1}}]
+    set state [trim::bisect_update $state {A 0 B 1} {A 0.0 B 0.0}]
+    set state [trim::bisect_update $state {A 0 B 0} {A 0.005 B -0.005}]
+    trim::unbracketed $state
+} A
+check "widen up from last probe" {
+    set state [trim::bisect_widen [trim::bisect_update [trim::bisect_init {A {-0.1 0.1}}] {A 0} {A 0.0}] A]
+    list [dict get $state A low] [dict get $state A high]
+} {0.0 0.4}
+check "widen down from last probe" {
+    set state [trim::bisect_widen [trim::bisect_update [trim::bisect_init {A {-0.1 0.1}}] {A 1} {A 0.0}] A]
+    list [dict get $state A low] [dict get $state A high]
+} {-0.4 0.0}
+check "bisect widened above" {dict get [run_widened {A 20.0} 0.12 7 3] A} 20.0 0.5
+check "bisect widened below" {dict get [run_widened {A -31.0} 0.12 7 3] A} -31.0 0.5
+check "bisect widened leaves others" {
+    set result [run_widened {A 2.2 B -31.0} 0.12 7 3]
+    list [expr {abs([dict get $result A] - 2.2) < 0.25}] [expr {abs([dict get $result B] + 31.0) < 0.5}]
+} {1 1}
+check_error "bisect far outside after widening" {run_widened {A 500.0} 0.12 7 2} "*outside the bisection range*"
+check "bisect inside needs no widening" {dict get [run_widened {A -4.0} 0.12 7 0] A} -4.0 0.25
 check_error "bisect not monotonic" {
     set state [trim::bisect_init {A {-0.1 0.1}}]
     set state [trim::bisect_update $state {A 1} {A 0.004}]
@@ -170,10 +216,7 @@ check_error "parse nan" {trim::parse_results {{@r q_l_t nan}} {q_l_t}} "garbled*
 check_error "parse error line" {trim::parse_results {{Error: no such vector as v(q_l_t).} {@r q_l_t 1.79}} {q_l_t}} "ngspice*"
 check_error "parse failed measure" {trim::parse_results {{ meas tran q_l_t find v(q_l_t) at=74.1n failed!} {@r q_l_t 1.79}} {q_l_t}} "ngspice*"
 
-# control timing: EQ opens one step before isolate, SAE one step after
-check "iso wave" {trim::pwl [dict get $trim::table ISO] 1.8} "pwl(0 1.8 5.0n 1.8 5.1n 0 30.0n 0 30.1n 1.8 60.0n 1.8 60.1n 0)"
-check "eq wave" {trim::pwl [dict get $trim::table EQ] 1.8} "pwl(0 1.8 5.0n 1.8 5.1n 0 30.0n 0 30.1n 1.8 55.0n 1.8 55.1n 0)"
-check "sae wave" {trim::pwl [dict get $trim::table SAE] 1.62} "pwl(0 0 65.0n 0 65.1n 1.62 75.0n 1.62 75.1n 0)"
+# input step 1.5 ns after Isolate
 check "input step after isolate" {trim::step_points -0.05} {0 0 61.5n 0 61.6n -0.05}
 
 puts "$passed passed, $failed failed"

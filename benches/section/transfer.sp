@@ -1,0 +1,83 @@
+transfer ratio of one sub-bitline of the drawn blocks
+* the section's blocks joined as in design/section.spice, without its estimated wire: a level-3 cell
+* on BT0 shares with its sub-bitline and amplifier input alone, and the three-line ratio follows.
+* The amplifier is not drawn yet, so its schematic stands in without input wiring
+.include $ROOT/design/sense_amp.spice
+
+vdd vdd_src 0 {vdd}
+rvdd vdd_src VDD 0.5
+vpp vpp_src 0 {vpp}
+rvpp vpp_src VPP 5
+vblp vblp_src 0 {vdd/2}
+rvblp vblp_src VBLP 20
+vss VSS 0 0
+
+* controls: GEN sets every line to VBLP, then ISO joins the amplifier inputs and WL0 opens the cell
+vgen gen_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+rgen gen_src GEN 100
+vgenb genb_src 0 pwl(0 0 20n 0 20.1n {vdd})
+rgenb genb_src GENB 100
+viso iso_src 0 pwl(0 {vdd})
+riso iso_src ISO 100
+visob isob_src 0 0
+risob isob_src ISOB 100
+vwl wl_src 0 pwl(0 0 25n 0 25.5n {vpp})
+rwl wl_src WL0 100
+
+* off controls and idle inputs
+roff0 WL1 VSS 100
+roff1 WL2 VSS 100
+roff2 WL3 VSS 100
+roff3 RW0 VSS 100
+roff4 RW1 VSS 100
+roff5 GW0 VSS 100
+roff6 GW1 VSS 100
+roff7 REF0 VSS 100
+roff8 REF1 VSS 100
+roff9 SWT0 VSS 100
+roff10 SWT1 VSS 100
+ron0 REF0B VDD 100
+ron1 REF1B VDD 100
+ron2 SWT0B VDD 100
+ron3 SWT1B VDD 100
+roff11 PRE VSS 100
+ron4 PREB VDD 100
+roff12 EQ VSS 100
+ron5 EQB VDD 100
+roff13 SAE VSS 100
+ron6 SAPB VDD 100
+roff14 WE VSS 100
+rtrim trim VSS 1k
+
+xarray WL0 WL1 WL2 WL3 RW0 RW1 GW0 GW1
++ GEN GENB REF0 REF0B REF1 REF1B SWT0 SWT0B SWT1 SWT1B ISO ISOB
++ VBLP VBLP VBLP
++ bt0 bt1 bm0 bm1 bb0 bb1 et0 et1 em0 em1 eb0 eb1
++ at0 at1 am0 am1 ab0 ab1 VDD VSS cell_array
+xsat at0 at1 SAE SAPB trim trim trim trim WE VSS VSS qt qbt VDD VSS sense_amp
+xsam am0 am1 SAE SAPB trim trim trim trim WE VSS VSS qm qbm VDD VSS sense_amp
+xsab ab0 ab1 SAE SAPB trim trim trim trim WE VSS VSS qb qbb VDD VSS sense_amp
+xpt at0 at1 PRE PREB EQ EQB VBLP VDD VSS precharge
+xpm am0 am1 PRE PREB EQ EQB VBLP VDD VSS precharge
+xpb ab0 ab1 PRE PREB EQ EQB VBLP VDD VSS precharge
+
+* the cell starts at VDD
+.ic v(xarray.st0t)={vdd}
+
+* cell capacitance: 10 fC into a lone plate
+rprobe sn_cap 0 1T
+iprobe 0 sn_cap pwl(0 0 1n 0 1.1n 1u 11n 1u 11.1n 0)
+xcap_store sn_cap VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
+
+.option num_threads=1
+.tran 0.1n 45n
+.meas tran cell_before find v(xarray.st0t) at=24.9n
+.meas tran line_before find v(at0) at=24.9n
+.meas tran line_after find v(at0) at=44.9n
+.meas tran cell_after find v(xarray.st0t) at=44.9n
+.meas tran one_line_ratio param='(line_after-line_before)/(cell_before-line_before)'
+.meas tran vc_step find v(sn_cap) at=20n
+.meas tran cell_ff param='10/vc_step'
+.meas tran cbl_ff param='cell_ff*(1-one_line_ratio)/one_line_ratio'
+.meas tran transfer_ratio param='cell_ff/(3*cbl_ff+cell_ff)'
+.end

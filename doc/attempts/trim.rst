@@ -1,0 +1,25 @@
+Trim range of section L
+=======================
+
+Each amplifier must be trimmable over its untrimmed offset with margin, in every section, while the trimmed residual at tt stays within 4 mV.
+The tail-finger trim acts on the NMOS pair, whose overdrive at section L's input level (about 0.72 V at tt) is half of that at R's, so L's step is 2.1 to 2.5 mV and its range about 16 mV, against untrimmed offsets up to 28 mV at tt and 34 mV over all corners (CI run of the previous design, five samples).
+The figures below are from the ``trim`` bench at tt over its five fixed-seed samples, schematic, each on a scratch copy of the design named.
+
+Attempt 1: PMOS fingers beside a shared enable
+----------------------------------------------
+
+The PMOS pair's sources were split, each with a 1/0.15 um enable, and a mirrored set of PMOS fingers (0.42/2 um units) on the same code was added, so that the trim also acts on the pair that decides at L's level.
+The step became 2.4 to 2.8 mV in L, 4.6 to 5.4 mV in C and 4.7 to 6.1 mV in R, and the residual 2.1 to 2.5 mV: a finger that narrow moves a strong enable's source too little.
+
+Attempt 2: narrower enables, shorter fingers
+--------------------------------------------
+
+With 0.5/0.15 um enables and 0.42/0.5 um PMOS fingers the step was flat, 4.6 to 5.0 mV in L, 4.2 to 5.2 mV in C and 5.0 to 5.5 mV in R (0.42/0.8 um NMOS fingers), and the residual 2.3 to 2.8 mV in four samples; the fifth stopped on a bisection window that missed, which the widened search now measures.
+Written with one device per finger weight (the layout draws unit fingers), the same design drew other mismatch: one amplifier (R_M, sample 1) had 35.6 mV untrimmed and kept 5.5 mV at code -7, so the row was missed.
+Larger enables (1/0.3 um) gave 4.9 mV for the same amplifier, and 0.42/0.25 um PMOS fingers 7.1 mV with steps of 3.4 to 5.6 mV: at the ends of the range the step shrinks, because the magnitude switches, not the fingers, set the current.
+
+Attempt 3: the design as it stands
+----------------------------------
+
+The amplifier keeps its NMOS-only trim, whose residual at tt meets the row (``offset_trimmed``), with L's range short of the largest untrimmed offsets.
+A trim that reaches 40 mV in every section with steps of at most 7 mV needs the PMOS set of attempt 2 with magnitude switches sized for the full code, and then a new drawn amplifier; the compact layout drawn for attempt 2 (21.7 by 41.1 um, 5.1 fF on each input) is not committed, because it no longer matches the schematic.

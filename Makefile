@@ -42,7 +42,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # Magic exits 0 after a script error, so a block whose GDS was not written again fails here
 layout:
 	for block in $(LAYOUT_BLOCKS); do \
-	  rm -f build/layout/$$block/$$block.gds; \
+	  mkdir -p build/layout/$$block; rm -f build/layout/$$block/$$block.gds; \
 	  $(MAGIC) layout/$$block.tcl < /dev/null > build/layout/$$block.log 2>&1 || exit 1; \
 	  test -s build/layout/$$block/$$block.gds || { tail -5 build/layout/$$block.log; exit 1; }; \
 	done

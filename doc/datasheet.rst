@@ -75,19 +75,19 @@ Worst values over the corners and samples named; ``signoff run`` on the schemati
      - Where
      - Limit
    * - Read access, word line to latched code
-     - 18.0 ns
+     - 22.7 ns
      - ss_cold
      - 30 ns
    * - Cycle time, read or write
-     - 105 ns
+     - 125 ns
      - every corner
      - 
    * - Read-restore energy, column group with its share of the row drivers
-     - 4.50 pJ
+     - 4.77 pJ
      - tt
      - 8 pJ
-   * - of which core (cells, lines, amplifiers, VBLP)
-     - 1.36 pJ
+   * - of which core (cells, lines, amplifiers, VBLP at VDD)
+     - 1.63 pJ
      - tt
      - 
    * - Idle supply current, column group
@@ -95,23 +95,23 @@ Worst values over the corners and samples named; ``signoff run`` on the schemati
      - tt
      - 
    * - Worst-level signal before sense
-     - 65.4 mV
+     - 79.9 mV
      - tt, 5 samples
      - 40 mV
    * - 
-     - 35.2 mV
+     - 47.4 mV
      - ss_cold, 5 samples
      - 40 mV
    * - 
-     - 57.4 mV
+     - 75.2 mV
      - ff_hot, 5 samples
      - 40 mV
    * - 
-     - 55.7 mV
+     - 39.6 mV
      - fs_cold, 5 samples
      - 40 mV
    * - 
-     - 47.8 mV
+     - 63.4 mV
      - sf_hot, 5 samples
      - 40 mV
    * - Sense amplifier offset after trim
@@ -119,19 +119,19 @@ Worst values over the corners and samples named; ``signoff run`` on the schemati
      - tt, 5 samples
      - 4 mV
    * - Sense amplifier offset before trim
-     - 12.0 to 33.8 mV
+     - 11.9 to 33.8 mV
      - all corners
      - 
    * - Trim LSB at 1.8 V and 27 C, sections L, C and R
-     - 2.1-2.5, 4.3-5.3 and 4.7-5.9 mV
+     - 2.0-2.5, 3.9-5.0 and 4.4-6.0 mV
      - tt, 5 samples
      - 
    * - Droop of a stored VDD in 50 us
-     - 50.6 mV
+     - 46.9 mV
      - ff_hot
      - 100 mV
    * - Droop of a stored VDD in 200 us
-     - 199 mV
+     - 185 mV
      - ff_hot
      - 100 mV (stretch)
    * - Cell capacitance
@@ -142,20 +142,24 @@ Worst values over the corners and samples named; ``signoff run`` on the schemati
      - 25.1 fF
      - cap low (ff_hot, sf_hot)
      - 
-   * - Sub-bitline capacitance (Cbl)
-     - 22.0 fF
+   * - Sub-bitline capacitance (Cbl), schematic with the plan's wire estimate
+     - 22.3 fF
      - tt
      - 
    * - Transfer ratio r
      - 0.31
      - tt
      - 
+   * - Transfer ratio of three drawn sub-bitlines (extracted array and precharge, amplifier schematic)
+     - 0.318
+     - ff_hot (cap low), ``signoff/section.toml``
+     - 
    * - Restored level error, worst level
      - 55 mV (level 3)
      - tt
      - 
    * - 
-     - 391 mV (level 3)
+     - 389 mV (level 3)
      - fs_cold
      - 
    * - Word line rise and fall, full data row
@@ -163,10 +167,20 @@ Worst values over the corners and samples named; ``signoff run`` on the schemati
      - fs, 1.62 V, 3.6 V
      - 2 ns
 
+The trim codes are found at 1.8 V and 27 C on each corner's process, as production trim would
+find them, and the residual is then measured at the corner's own supply and temperature: 3.0 to
+5.1 mV at sf_hot, 3.0 to 11.7 mV at fs_cold, 4.9 to 11.1 mV at ff_hot and 8.9 to 15.0 mV at
+ss_cold (CI run, one ff_hot sample not measured). A tail finger moves the offset in proportion to
+the NMOS pair's overdrive, which changes with supply and temperature, so a code that cancels an
+offset at 1.8 V and 27 C over- or under-corrects elsewhere, most at 1.62 V and -40 C, where the
+overdrive is least. Section L's range (7 steps of 2.0 to 2.5 mV) is also short of the largest
+untrimmed offsets (up to 28 mV at tt and 34 mV over all corners); doc/attempts/trim.rst records
+the attempts to widen it.
+
 The restored levels sit below k/3 of VDD because the word line's fall couples into the storage
 node, and at fs_cold because the access device clips a VDD write by about 0.4 V (see the
-design notes). The signal row is missed at ss_cold (one of five samples below 40 mV) and stays on the
-pending list.
+design notes). The signal row is missed at fs_cold (39.6 mV in one of five samples), where that clip
+lowers level 3 against section R's reference, and stays on the pending list.
 
 Figures
 -------
@@ -185,5 +199,15 @@ Figures
 Area
 ----
 
-The section is not drawn yet, so no area is given. The chip's SRAM macros take 23.3 um2 a bit
-(1 kbyte) and 17.4 um2 a bit (2 kbyte).
+The section is not assembled yet. Its drawn cell array is 29.3 by 47.4 um (1389.5 um2 for 12
+data cells, which hold 24 bits, and 6 dummy cells: 58 um2 a bit) and a precharge pair 2.10 by
+4.52 um (``signoff/section.toml``); the amplifiers and the section's wiring come on top. The
+chip's SRAM macros take 23.3 um2 a bit (1 kbyte) and 17.4 um2 a bit (2 kbyte), so the array alone
+is already 2.5 to 3.3 times larger a bit.
+
+.. figure:: plots/cell_array.png
+
+   Drawn cell array of one section: six bands of three cells, staggered in two sub-rows a band,
+   with the isolation and generate switches on the left and the horizontal and vertical switches
+   on the right (build/layout/cell_array/cell_array.gds from ``make layout``, drawn by
+   ``tools/layout_plot.py``).

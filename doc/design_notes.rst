@@ -112,7 +112,7 @@ Dead zone of the switches near VBLP at ss_cold
 With the low-Vt NMOS switches the signal at ss_cold still spread from 35.2 to 57.2 mV over five samples (CI run).
 A DC sweep of one switch at ss_cold shows why: near VBLP + 0.1 V neither device has overdrive, and the 0.84 um horizontal switch rises from 32 kohm at 0.8 V to 394 kohm at 0.9 V (810 kohm for a 0.42 um generate switch), against a 12 kohm peak at tt.
 Charge shared along the bitline stopped at the first horizontal switch (a level-2 read of L left 0.99, 0.87 and 0.83 V on the L, C and R amplifiers), and section C's reference kept 20 to 50 mV of the previous cycle, because its generate switches had to pass VBLP itself and the reference cell had held a high level as a balance cell.
-Section C now generates VDD/2 from VSS, VBLP and VDD as L and R do, Generate and Share last two steps each and Signal three, and the read cycle is 24 steps.
+Section C now generates VDD/2 from VSS, VBLP and VDD as L and R do, Generate and Share last two steps each and Signal three (a 24-step cycle then, 25 once Restore got a second step, below).
 The worst signal at ss_cold rose to 52.2 to 71.8 mV (six-cycle pattern, five samples, schematic).
 The dead zone itself remains: a review run without mismatch still finds a level-2 read of L 51.5 mV at C's amplifier after three Signal steps and 74.5 mV after seven.
 
@@ -162,7 +162,8 @@ The trim search runs at 1.8 V and 27 C on the corner's process, and a probe righ
 The script first stopped on such a probe. It now decides it at half the supply like any other and reports it.
 At ss_cold the residuals at the corner's own supply and temperature still reach 17.7 mV, the untrimmed offsets reach 34 mV against a range of about 16 mV in section L, and one sample each at ss_cold, ff_hot and sf_hot stops because a candidate code's offset falls outside its bisection window (CI run).
 These rows are reported, not limits.
-A window that misses the flip is now doubled from its last probe, on the side that no probe reached, and searched again, up to three times, so no sample ends unmeasured.
+A window that misses the flip is now doubled from its last probe, on the side that no probe reached, and searched again, up to three times; in the CI run four samples needed it and all of them were measured.
+One sample still stops: at ff_hot, sample 1, amplifier R_T decided high at a read difference of 4.29 mV after deciding low at 4.42 mV, a reversal of 0.13 mV against the 0.1 mV that the script allows for the solver's noise, so that sample's corner residual and untrimmed offset are not measured (CI run).
 
 Planted storage-diffusion fault not caught
 ------------------------------------------

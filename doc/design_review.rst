@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed against the specification before design, and a second reading of the
-plan found one more case. Each finding below is held by a run of this project. The results
-are those of ``signoff run signoff/mldram.toml`` on the schematic (the core is not drawn yet)
-unless the row says otherwise.
+plan found one more case (rows 1 to 12). A review of the first landing found rows 13, 21 to
+24 and 26, and each change to the architecture since then was reviewed before it was built by
+a reviewer with no part in it, given the specification and the changed plan (rows 14 to 20 and
+25). Each finding below is held by a run of this project. The results are those of ``signoff
+run signoff/mldram.toml`` on the schematic (the section is not assembled from its drawn blocks
+yet) unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -108,3 +111,118 @@ unless the row says otherwise.
        difference from that equalized state, by a differential step through 1 fF on each input
        and the difference read just before SAE.
      - ``trim`` bench, row ``offset_trimmed``: 2.2 to 3.7 mV over five samples at tt, met.
+   * - 13
+     - serious
+     - Signal at ss_cold (review of the first landing). Near VBLP + 0.1 V a switch of the
+       array has a dead zone (394 kohm for the 0.84 um horizontal switch at 0.9 V, 810 kohm for
+       a generate switch), so charge stops at the first horizontal switch and section C's
+       reference keeps 20 to 50 mV of the previous cycle; 35.2 mV in one of five samples.
+     - Section C generates VDD/2 from VSS, VBLP and VDD; Generate and Share take two steps each,
+       Signal three and Restore's sharing two (25-step cycle); the other pair opens under
+       precharge (row 15). The dead zone itself is not removed (row 17). Attempts in
+       doc/attempts/signal.rst.
+     - Row ``signal`` at every corner, five samples, with a true and a complement row of section
+       R now read as well: 39.6 mV at fs_cold (sample 5, missed and pending), 47.4 mV at ss_cold, 63.4 at sf_hot, 75.2 at ff_hot and 79.9 at tt, the worst of five samples at each corner (CI run).
+   * - 14
+     - serious
+     - Boosted switch controls (a change reviewed before it was built): a thick-oxide NMOS at VPP
+       has 1.9 fC of channel charge against 0.6 fC, and a boosted ISO lowers the isolated
+       amplifier nodes by about 90 mV, which cuts section L's trim leverage (LSB 1.93 to 1.13 mV
+       on the amplifier alone at tt).
+     - Not built; the switches stay on VDD. Signal with boosted switches over five samples was
+       40.8 mV at sf_hot and 29.1 mV at fs_cold.
+     - Recorded in doc/attempts/signal.rst (attempt 5); runs kept out of the project.
+   * - 15
+     - serious
+     - Split in the old order: PRE opened first and the other pair a step later, so the data
+       group lost REF halves and the reference group SWT halves, up to 16.6 mV of differential
+       error at sf_hot (schematic, no mismatch, all lines at VBLP).
+     - The other pair opens while PRE and EQ still hold the lines; PRE and EQ open a step later
+       and the word line a step after that. The same case gives 1.7 mV.
+     - Row ``signal`` at sf_hot: 63.4 to 64.7 mV over five samples (CI run; 47.8 mV before). The sequencer testbench checks the new step table
+       and break-before-make on every edge (``reset`` bench).
+   * - 16
+     - serious
+     - The changed cycle's table gave REF of the data side open through Signal, which would
+       join all nine true sub-bitlines into one node on a read.
+     - The table was wrong, not the sequencer: REF of the data side opens at Split and REF of
+       the other side stays on to Isolate, as benches/logic/README.rst now gives it.
+     - The sequencer testbench checks REF0 and REF1 against the row's parity in every step
+       (``reset`` bench, 213 checks).
+   * - 17
+     - serious
+     - Three Signal steps do not remove the equalization loss at ss_cold: without mismatch a
+       level-2 read of L leaves C's amplifier at 51.5 mV after three steps and 74.5 mV after
+       seven, with the lines at 930, 896 and 883 mV; at least 23 mV against the 15 mV budget.
+     - Open. A fourth step would take read access near 28 ns of the 30 ns. The next attempt is
+       boosted horizontal and vertical switches only, ISO and GEN on VDD, ISO opened a step
+       before SWT and REF (doc/attempts/signal.rst).
+     - Row ``signal`` at ss_cold: 47.4 to 57.2 mV over five samples (CI run; 35.2 mV before), with the plan's wire budget in the estimates.
+   * - 18
+     - minor
+     - Section C's reference at ss_cold still depends on the previous cycle (the M line 156 mV
+       above VBLP after Generate when its reference cell held level 3): about 5 mV at the
+       amplifier.
+     - Accepted within the 15 mV budget, not isolated by a bench of its own.
+     - Row ``signal`` at ss_cold (as in 17).
+   * - 19
+     - minor
+     - The trim cycle keeps one Generate and one Share step, so at ss_cold section C's trim
+       level sits about 16 mV below the read's (2 to 3 mV at tt).
+     - Recorded: the residuals at the other corners are measured with that level. The trim
+       search runs at 1.8 V and 27 C, where the difference is about 1 mV at the amplifier.
+     - ``trim`` bench, reported row ``offset_trimmed_corners``: residuals of 8.9 to 15.0 mV at ss_cold, 4.9 to 11.1 at ff_hot, 3.0 to 11.7 at fs_cold and 3.0 to 5.1 at sf_hot (CI run).
+   * - 20
+     - serious
+     - CPU time of CI with the 24-step cycle and the eight-cycle signal pattern: about 209
+       CPU-minutes by scaling, against 200.
+     - The column-group benches use the KLU solver (half the time, worst signal at tt within
+       0.9 mV). The sequencer fault is judged by the sequencer testbench instead of a rerun of
+       the function pattern (12 CPU-minutes).
+     - doc/cpu_time.rst from the CI run: 336.6 CPU-minutes for the whole sign-off, against 200; function 93.9, signal 84.6 and trim 155.4, so the budget is not met and stays open.
+   * - 21
+     - serious
+     - Trim range of section L (review of the first landing): a tail-finger step of 2.1 to 2.5 mV
+       at L's level gives about 16 mV of range against untrimmed offsets up to 34 mV, because at
+       L's input level the PMOS pair makes the decision.
+     - Open. A mirrored set of PMOS trim fingers on split PMOS sources flattened the step to 4.2
+       to 5.5 mV in every section, but one sample's 35.6 mV offset kept 5.5 mV at code -7, so
+       the amplifier keeps its NMOS trim (doc/attempts/trim.rst).
+     - ``trim`` bench at tt, LSB of each section: 2.0 to 2.5 mV in L, 3.9 to 5.0 in C and 4.4 to 6.0 in R; row ``offset_trimmed``: 1.6 to 3.7 mV, met (CI run).
+   * - 22
+     - serious
+     - A bisection window that does not bracket an amplifier's offset stopped the sample (ss_cold
+       sample 3, R_T), so three corners had a sample not measured.
+     - The window is doubled from its last probe on the side that no probe reached and searched
+       again, up to three times; tests of tools/trim.tcl cover both sides and a miss.
+     - ``trim`` bench at every corner: 24 of 25 samples measured, four after a widened search; ff_hot sample 1 stopped on a decision that reversed by 0.13 mV (4.42 mV low, 4.29 mV high), above the script's 0.1 mV allowance for solver noise (CI run).
+   * - 23
+     - minor
+     - Energy counted VBLP's charge at VDD/2, but a linear VBLP generator draws it from VDD.
+     - Counted at VDD.
+     - Row ``energy`` at tt: 4.77 pJ (limit 8 pJ), met, of which 1.63 pJ in the core; idle supply current 0.27 uA (CI run).
+   * - 24
+     - minor
+     - The storage-diffusion fault lowered the droop (49.1 against 50.6 mV).
+     - Cause shown: 3.9 pA of the 4.0 pA "junction" current was ngspice's gmin across two
+       junctions; the storage diffusion leaks 0.14 pA (1.7 pA at ten times its area), and the
+       larger diffusion's capacitance slows the droop more. The droop bench now sets gmin to
+       1e-15 S. The fault stays as a listed miss.
+     - ``droop`` bench at ff_hot: 46.9 mV in 50 us (limit 100 mV), met, with 0.16 pA in the junction and 23.4 pA through the channel; 185 mV in 200 us, the stretch row missed (CI run); the fault gives 45.7 mV against 46.9 mV (single runs).
+   * - 25
+     - serious
+     - Level 3 against section R's reference at fs_cold. With Share settled the reference cells
+       hold about 1.47 V, against a midpoint of the restored levels 2 and 3 of about 1.35 V,
+       because the access device clips a VDD write by 0.38 V (budget 0.2 V) while the generate
+       lines reach the full VDD.
+     - Open. Generate through a replica of the access device gave 62.9 mV at fs_cold in two
+       samples, but its review found a history dependence of about 17 mV and an unsettled
+       replica at ss_cold, so it was not built (doc/attempts/signal.rst, attempt 7).
+     - Row ``signal`` at fs_cold: 39.6 to 47.9 mV over five samples, missed in one (CI run); level 3 is restored 389 mV low there.
+   * - 26
+     - serious
+     - Crossed corners: slow process at -40 C with 1.98 V and 3.0 V, slow at 85 C with 1.62 V,
+       fast at 85 C with 1.62 V and 3.0 V, fast at -40 C with 1.98 V, passives high with fast
+       transistors and low with slow ones.
+     - Each block's shortest bench was run there once, outside CI (``make crossed``).
+     - doc/crossed_corners.rst: every block met its rows at all six crossings (access 20.2 to 22.7 ns with the read right, trim residual at most 1.3 mV without mismatch, droop at most 36.9 mV in 50 us, word line edges at most 1.57 ns, control edges at most 0.33 ns and skew 75 ps); the 200 us droop stretch row is missed at the two hot fast crossings.

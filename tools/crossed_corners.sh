@@ -34,7 +34,7 @@ for bench in "$@"; do
 done
 
 mkdir -p "$(dirname "$results")" "$scratch"
-: > "$results"
+echo "# written by tools/crossed_corners.sh: each bench once at each crossing, nominal, schematic" > "$results"
 failures=0
 
 for bench in "$@"; do
@@ -45,7 +45,8 @@ for bench in "$@"; do
         echo "$bench $corner" >&2
 
         status=0
-        signoff sim "$config" "$bench" --corner "$corner" -j 1 --out "$out" > "$log" 2>&1 || status=$?
+        # once each, without mismatch samples
+        signoff sim "$config" "$bench" --corner "$corner" --samples 0 -j 1 --out "$out" > "$log" 2>&1 || status=$?
 
         # rows with their own 'at' add runs of their own, so keep only the crossing's line
         figures=$(grep -m 1 "^$bench $corner: " "$log" || true)

@@ -2,7 +2,8 @@ Signal row
 ==========
 
 The signal row asks for 40 mV between the worst level and its generated reference, before the amplifiers are enabled, in five fixed-seed mismatch samples at every corner.
-It is missed at ss_cold, by 4.8 mV in one of the five samples of the last run (35.2 mV), and met at the other four corners.
+In the CI run of the design as it stands (commit 9eb04a7) it is met at ss_cold (47.4 mV, against 35.2 mV in the run before), sf_hot (63.4), ff_hot (75.2) and tt (79.9), and missed at fs_cold by 0.4 mV in one of five samples (39.6 mV), where the access device's clip lowers level 3 against section R's reference (attempt 7).
+With the drawn cell array's wire in the schematic's estimate in place of the plan's budget (9 fF on T and B, 6.5 fF on M, 4 fF on each amplifier input), ss_cold falls again (5.7 to 31.1 mV over three samples, 24-step cycle), and with 6 fF on each amplifier input the function pattern misread a level at ss_cold (25-step cycle), so the row also waits on the layout.
 Every figure below is the worst of the ``signal`` bench over the samples named, on the schematic, from ``signoff run signoff/mldram.toml`` or from ``signoff sim ... signal`` (``--samples 0`` is the nominal run without mismatch).
 The pull between corners comes from the sub-bitline switches: at ss_cold (1.62 V, -40 C) they must pass levels near VBLP with little overdrive, while at ff_hot a leaky switch beside a line held at a rail disturbs its neighbours within a cycle.
 
@@ -60,7 +61,7 @@ Section C now generates VDD/2 like L and R, from VSS on T, VBLP on M and VDD on 
 With that change and a three-step Signal alone (22-step cycle) the worst signal at ss_cold was 40.8 to 58.3 mV; with two steps each of Generate and Share as well (24 steps) it was 61.0 to 67.2 mV, and C's reference stayed within 10 mV of VBLP (scratch copies, five samples, schematic, the six-cycle pattern).
 The other pair of sub-bitlines then opens while PRE still holds every line, so that precharge absorbs its switches' channel charge, which a review had measured as up to 16.6 mV of differential error at sf_hot in the old order.
 With all three, the worst signal was 52.2 to 71.8 mV at ss_cold and 64.7 to 65.3 mV at sf_hot (24-step cycle, six-cycle pattern).
-This is the design as it stands; its figures at every corner with the eight-cycle pattern, which also reads a true and a complement row of section R, are in the design review and the datasheet.
+This is the design as it stands, with Restore's sharing lengthened to two steps (25-step cycle) once the eight-cycle pattern, which also reads a true and a complement row of section R, showed level 2 restored 203 mV low in R at ss_cold; its figures at every corner are in the design review and the datasheet.
 
 Attempt 7: reference cells written through a replica of the access device
 -------------------------------------------------------------------------

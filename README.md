@@ -20,7 +20,7 @@ control and word line drivers.
               clk  mode section row wdata            rdata  busy
                |    |     |      |    |                ^      ^
             +--v----v-----v------v----v----------------+------+--+
-            |  sequencer (rtl/sequencer.sv): 21-step read/write  |
+            |  sequencer (rtl/sequencer.sv): 25-step read/write  |
             |  cycle, trim cycle, thermometer code, complement   |
             |  rows, break-before-make on every hand-over        |
             +---+----------------+----------------+--------^-----+
@@ -51,40 +51,53 @@ control and word line drivers.
 | section | design/section.spice | cell_array, three sense_amp and three precharge |
 | column_group | design/column_group.spice | three sections with their VDC wiring, 24 word line drivers, the control and data drivers, and the row loads |
 | sequencer | rtl/sequencer.sv | read, write and trim cycles, thermometer encode and decode, complement-row inversion |
+| cell_array layout | layout/cell_array.tcl | Magic Tcl placing the kit's device generators: cells staggered in two sub-rows a band, switches packed at the sub-bitline ends |
+| precharge layout | layout/precharge.tcl | the same for one precharge and equalizer pair, its two lines mirror images |
 
 Ports of the column group, its cycle table and the trim cycle are given in
-benches/logic/README.rst, and the design reasons in doc/.
+benches/logic/README.rst, and the design reasons in doc/. The amplifier is not drawn yet and the
+section is not assembled from its drawn blocks, so every row of signoff/mldram.toml still runs on
+the schematic, with the wire that design/section.spice estimates.
 
 ## Results
 
 Every figure is the worst over the corners and fixed-seed mismatch samples that the row
-names, from `signoff run signoff/mldram.toml` on the schematic (the core is not drawn yet), as
-run by `.ci/run` on a clean clone. The specification's limits are those of
-signoff/mldram.limits.toml.
+names, from `signoff run signoff/mldram.toml` on the schematic (the section is not assembled
+from its drawn blocks yet), as run by `.ci/run` on a clean clone of commit 9eb04a7. The
+specification's limits are those of signoff/mldram.limits.toml.
 
 | Row | Limit | Result | Bench, corner | Status |
 |---|---|---|---|---|
 | function_tt | 72 reads | 72 | function, tt | met |
 | function_corners | 72 reads | 72 at every corner | function, all five | met |
-| signal | at least 40 mV | 35.2 mV (tt 65.4, ff_hot 57.4, fs_cold 55.7, sf_hot 47.8) | signal, ss_cold sample 1 | missed, pending |
+| signal | at least 40 mV | 39.6 mV (ss_cold 47.4, sf_hot 63.4, ff_hot 75.2, tt 79.9) | signal, fs_cold sample 5 | missed, pending |
 | offset_trimmed | at most 4 mV | 3.72 mV | trim, tt sample 3 | met |
-| offset_trimmed_corners (reported) | 4 mV | 3.6 mV sf_hot, 6.5 fs_cold, 10.1 ff_hot, 17.7 ss_cold; one sample each at ss_cold, ff_hot and sf_hot stopped | trim | reported |
-| offset_untrimmed (reported) | none | 12.0 to 33.8 mV | trim, all corners | reported |
-| access | at most 30 ns | 18.0 ns | access, ss_cold | met |
-| droop | at most 100 mV | 50.6 mV | droop, ff_hot | met |
-| droop_200us (stretch) | at most 100 mV | 199 mV | droop, ff_hot | missed |
-| energy | at most 8 pJ | 4.50 pJ | energy, tt | met |
+| offset_trimmed_corners (reported) | 4 mV | 15.0 mV ss_cold, 11.1 ff_hot, 11.7 fs_cold, 5.1 sf_hot; ff_hot sample 1 stopped | trim | reported |
+| offset_untrimmed (reported) | none | 11.9 to 33.8 mV | trim, all corners | reported |
+| access | at most 30 ns | 22.7 ns | access, ss_cold | met |
+| droop | at most 100 mV | 46.9 mV | droop, ff_hot | met |
+| droop_200us (stretch) | at most 100 mV | 185 mV | droop, ff_hot | missed |
+| energy | at most 8 pJ | 4.77 pJ | energy, tt | met |
 | logic_reset | 0 | 0 | reset (Icarus) | met |
 | model_signal, logic_bench, flow rows, section_area | | not built | | pending |
+
+signoff/section.toml passes on the drawn cell array and precharge pair (DRC, LVS, extraction,
+its planted layout fault, and a transfer ratio of 0.318 at ff_hot, 0.340 at tt and 0.364 at
+ss_cold for three drawn sub-bitlines with the amplifier's schematic). The drawn cell array
+carries 6.5 to 8.8 fF of wire a sub-bitline against the 4 fF that the schematic's estimate
+allows, and with the drawn values in the estimate the function pattern misread one level at
+ss_cold, so the layout must still come down to the budget.
 
 Project rows hold the word line driver at its weakest case (fs, VDD 1.62 V, VPP 3.6 V, -40 C
 and 85 C: rise 0.74 ns, fall 1.25 ns against 2 ns, full VPP, no static current) and the switch
 control drivers (edges 0.33 ns, skew 75 ps at ss_cold). The transfer ratio of a sub-bitline is
-0.31 at tt (Cbl 22 fF with switches, amplifier and wire), the energy's idle supply current
-is 0.27 uA, and the trim LSB at 1.8 V and 27 C is 2.1 to 2.5 mV in section L, 4.3 to 5.3 mV
-in C and 4.7 to 5.9 mV in R (tt). Design failures and their fixes are in
-doc/design_notes.rst, the review findings in doc/design_review.rst, the datasheet in
-doc/datasheet.rst and the CPU time of each bench in doc/cpu_time.rst.
+0.31 at tt (Cbl 22.3 fF with switches, amplifier and estimated wire), the energy's idle supply
+current is 0.27 uA, and the trim LSB at 1.8 V and 27 C is 2.0 to 2.5 mV in section L, 3.9 to
+5.0 mV in C and 4.4 to 6.0 mV in R (tt). The whole CI run took 336.6 CPU-minutes, over the 200
+that a 2-core machine needs to stay within CI's 120 minutes (doc/cpu_time.rst); that is open.
+Design failures and their fixes are in doc/design_notes.rst, the review findings in
+doc/design_review.rst, the datasheet in doc/datasheet.rst, the signal and trim attempts in
+doc/attempts/, and the crossed corners in doc/crossed_corners.rst.
 
 ## Sign-off
 
@@ -94,7 +107,11 @@ signoff/mldram.toml, at the corners tt, ss_cold, ff_hot, fs_cold and sf_hot with
 fixed-seed mismatch samples that the rows ask for. Only a run whose last line reads
 SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet are listed with
 their reasons in signoff/pending, which CI prints; while that list is not empty the verdict is
-SIGNOFF OPEN at best.
+SIGNOFF OPEN at best. signoff/section.toml (kind analog, corners tt, ss_cold and ff_hot, not
+locked) judges the drawn blocks: DRC in the kit's KLayout deck and Magic's rules, LVS with Magic
+and netgen, their extraction, a planted layout fault, and one row, the transfer ratio of three
+drawn sub-bitlines. signoff/extra/crossed.toml adds the crossed corners to the project's benches
+for `make crossed`; CI does not run it.
 
 ## Use
 
@@ -108,13 +125,15 @@ bash .ci/run          # the tests: logic build, tests of the measurement code, s
 
 While designing, one bench runs at one corner with `make BENCH CORNER=NAME` (for example
 `make signal CORNER=fs_cold`), which calls `signoff sim`. `make sweeps` repeats the access
-device sweep, which is outside CI.
+device sweep and `make crossed` the crossed corners, both outside CI.
 
 | Make target | What it does |
 |---|---|
 | logic | compiles the sequencer and its bench drivers for d_cosim into build/logic |
+| layout | runs the layout scripts in Magic and writes each block's GDS into build/layout/BLOCK/ |
 | function, signal, trim, access, droop, energy, wordline_driver | one bench at CORNER (default tt) |
-| tests | tests of tools/trim.tcl |
+| tests | tests of tools/trim.tcl and tools/cpu_time.py, and the sequencer testbench in Icarus |
 | signoff | `signoff run signoff/mldram.toml` |
 | sweeps | access device length against droop and clip |
+| crossed | each block's shortest bench at the crossed corners, into doc/crossed_corners.txt |
 | ci | `bash .ci/run` |

@@ -189,7 +189,9 @@ Figures
 
    Amplifier inputs of column T in the three sections during a read of level 3 on a true row
    and level 0 on a complement row (``signal`` bench pattern, tt, schematic, no mismatch,
-   plain ngspice run made by ``tools/plots.py``).
+   plain ngspice run made by ``tools/plots.py``). The plot is of the earlier 21-step cycle
+   (commit 59b5d40) and was not made again for the 25-step cycle, because matplotlib was not
+   installed on the machine of this run.
 
 .. figure:: plots/access_length.png
 

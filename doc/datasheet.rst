@@ -188,10 +188,8 @@ Figures
 .. figure:: plots/read_cycle.png
 
    Amplifier inputs of column T in the three sections during a read of level 3 on a true row
-   and level 0 on a complement row (``signal`` bench pattern, tt, schematic, no mismatch,
-   plain ngspice run made by ``tools/plots.py``). The plot is of the earlier 21-step cycle
-   (commit 59b5d40) and was not made again for the 25-step cycle, because matplotlib was not
-   installed on the machine of this run.
+   and level 0 on a complement row of section R (``signal`` bench pattern, tt, schematic, no
+   mismatch, plain ngspice run made by ``tools/plots.py`` on commit a87ff39).
 
 .. figure:: plots/access_length.png
 

@@ -3,7 +3,6 @@
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

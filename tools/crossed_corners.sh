@@ -6,14 +6,12 @@ cd "$(dirname "$0")/.."
 config=signoff/extra/crossed.toml
 results=doc/crossed_corners.txt
 scratch=build/crossed
-crossings=(
-    ss_cold_high_vdd
-    ss_hot_low_vdd
-    ff_hot_low_vdd
-    ff_cold_high_vdd
-    ff_hot_passives_high
-    ss_cold_passives_low
-)
+# the crossings are the corners that the configuration adds to the locked ones
+mapfile -t crossings < <(sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"$/\1/p}' "$config")
+if (( ${#crossings[@]} == 0 )); then
+    echo "no [[corner]] names in $config" >&2
+    exit 1
+fi
 
 if [[ ${1:-} == -o ]]; then
     results=$2

@@ -199,3 +199,23 @@ Solver time of the column group
 
 The eight-cycle signal pattern took 447 s at tt against 217 s for the old six-cycle one (same load, nominal run): 38% more iterations and 49% more time an iteration, the latter from the added devices of the PMOS-trimmed amplifier that was tried then (doc/attempts/trim.rst).
 ngspice's KLU solver halves the column group's run time on this matrix (210 s against 426 s for the same run), and the worst signal moved by 0.8 mV (79.8 against 80.6 mV), so the column-group benches now use it.
+
+Reference of section R above the restored levels at fs_cold
+-----------------------------------------------------------
+
+Once Share settled, section R's reference cells held about 1.47 V at fs_cold in every cycle, against a midpoint of about 1.35 V between the restored levels 2 and 3, and the signal fell from 55.7 mV to 37.9 mV there (signal bench, five samples, schematic).
+The generate cells clip like data cells, but the sub-bitlines reach the full VDD through GEN and carry that charge into Share, while level 3 is restored 0.38 V low by the access device's clip.
+The old figure held only because Share did not settle. Generating the reference through a replica of the access device was reviewed and not built (doc/attempts/signal.rst, attempt 7), so the row stays pending at fs_cold (39.6 mV in one of five samples in the CI run).
+
+Trim range of section L
+-----------------------
+
+A mirrored PMOS trim on split PMOS sources made the trim step nearly equal in the three sections (4.2 to 5.5 mV at tt), but in one draw an amplifier's 35.6 mV offset kept 5.5 mV at the end of the range, because the step shrinks at large codes where the magnitude switches set the current.
+The amplifier keeps its NMOS trim, which meets the residual row at tt, and the attempts are in doc/attempts/trim.rst.
+
+Layout build that passed on a failed script
+-------------------------------------------
+
+Magic exits 0 after an error in a layout script, so a planted fault that broke a script left the previous GDS in place, and LVS passed on it.
+The layout target now removes each block's GDS before the build and fails when it is not written again; it also makes its own build folders, which a clean clone lacks.
+

@@ -6,8 +6,8 @@ plan found one more case (rows 1 to 12). A review of the first landing found row
 24 and 26, and each change to the architecture since then was reviewed before it was built by
 a reviewer with no part in it, given the specification and the changed plan (rows 14 to 20 and
 25). Each finding below is held by a run of this project. The results are those of ``signoff
-run signoff/mldram.toml`` on the schematic (the section is not assembled from its drawn blocks
-yet) unless the row says otherwise.
+run signoff/mldram.toml`` on the schematic in the CI run of commit 9eb04a7 (the section is not
+assembled from its drawn blocks yet) unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -26,14 +26,16 @@ yet) unless the row says otherwise.
        is the smallest contacted diffusion, and the access device length (0.7 um) was chosen
        from a sweep of droop at ff_hot against clip at fs_cold (doc/sweeps/access_length.rst).
      - ``droop`` bench at ff_hot, which prints the junction and channel parts:
-       50.6 mV in 50 us (limit 100 mV), met; 4.0 pA junction and 21.5 pA channel leakage. The 200 us stretch row is missed at 199 mV.
+       46.9 mV in 50 us (limit 100 mV), met; 0.16 pA junction and 23.4 pA channel leakage
+       with gmin at 1e-15 S (row 24). The 200 us stretch row is missed at 185 mV.
    * - 2
      - serious
      - Signal at sf_hot with a sub-bitline heavier than 15 fF.
      - Sub-bitline budgeted at 20 fF with switches, amplifier and wire. The write port and the
        output stage are minimum devices, equal on both nodes.
-     - ``signal`` bench, which prints Cbl and r of column T: Cbl 22.0 fF and r 0.31 at tt, 20.2 fF and 0.29 at sf_hot (cap low).
-       Row ``signal``: 47.8 mV at sf_hot, met; the row is missed only at ss_cold (35.2 mV in one of five samples) and is pending.
+     - ``signal`` bench, which prints Cbl and r of column T: Cbl 22.3 fF and r 0.31 at tt,
+       20.6 fF and 0.29 at sf_hot (cap low), with the plan's wire estimate. Row ``signal``:
+       63.4 mV at sf_hot, met. The drawn blocks give 0.318 at ff_hot in signoff/section.toml.
    * - 3
      - serious
      - Top level at slow NMOS, 1.98 V, VPP 3.0 V, -40 C: the access device clips the level 3
@@ -41,7 +43,9 @@ yet) unless the row says otherwise.
      - Corner fs_cold. No length of the access device meets the 0.2 V clip budget: the
        sweep gives 304 mV at 0.5 um and 408 mV at the chosen 0.7 um. The cost is carried
        by the level 3 signal against 5VDD/6.
-     - ``signal`` bench at fs_cold and its readback of each restored level: 55.7 mV at fs_cold, met. The level 3 cell comes back 391 mV low there, against 55 mV at tt.
+     - ``signal`` bench at fs_cold and its readback of each restored level: 39.6 to 47.9 mV
+       at fs_cold, missed in one of five samples (row 25). The level 3 cell comes back 389 mV
+       low there, against 55 mV at tt.
    * - 4
      - serious
      - Level shifter at slow NMOS, fast PMOS, 1.62 V in and 3.6 V out.
@@ -56,7 +60,7 @@ yet) unless the row says otherwise.
      - The output stage is a NOR with SAPB, so Q and QB are held low and no output device
        conducts while the amplifier is off.
      - ``energy`` bench at tt, which also prints the idle supply current from a transient:
-       4.50 pJ (limit 8 pJ), met; idle supply current 0.27 uA.
+       4.77 pJ (limit 8 pJ), met, with VBLP counted at VDD (row 23); idle supply current 0.27 uA.
    * - 6
      - serious
      - A pattern whose every checked read follows a write passes a sequencer that skips
@@ -65,7 +69,8 @@ yet) unless the row says otherwise.
        correct_reads counts the 72 pairs of sub-bitline and level whose every read was right.
      - Rows ``function_tt`` and ``function_corners``: 72 of 72 at every corner, met.
        The planted fault ``read_without_restore`` (restore skipped after a plain read) is
-       caught by ``function_tt``: 54 of 72 under the fault in the CI run.
+       caught by ``function_tt`` (54 of 72 under the fault in the CI run of commit 59b5d40),
+       and now by the sequencer testbench's step table, to save CI time (row 20).
    * - 7
      - serious
      - ISO off and SWT0 on from one clock edge tie three active latches together in Restore.
@@ -80,14 +85,16 @@ yet) unless the row says otherwise.
        level.
      - Trim cycle with REF0, REF1, RW0 and RW1 on and SWT off, a full CMOS latch with a low-Vt
        NMOS pair, and a code for each amplifier.
-     - ``trim`` bench at every corner, which prints the LSB of each section: LSB at 1.8 V and 27 C of 2.1 to 2.5 mV in L, 4.3 to 5.3 mV in C and 4.7 to 5.9 mV in R (tt). Section L's range (about 16 mV) is short of the largest untrimmed offsets (up to 34 mV), and residuals at the other corners reach 17.7 mV at ss_cold (reported row).
+     - ``trim`` bench at every corner, which prints the LSB of each section: LSB at 1.8 V and 27 C of 2.0 to 2.5 mV in L, 3.9 to 5.0 mV in C and 4.4 to 6.0 mV in R (tt). Section L's range (about 16 mV) is short of the largest untrimmed offsets (up to 34 mV, row 21), and residuals at the other corners reach 15.0 mV at ss_cold (reported row).
    * - 9
      - serious
      - The CI budget: the longest benches alone exceeded it.
      - CI at most 200 CPU-minutes. The nine codes are searched together in one ngspice session
        a sample. Solver bypass, the analog truncation tolerance next to the bridges, and a sine
        clock without breakpoints halve the run time of the column group.
-     - CPU time of every bench and corner from the CI run (doc/cpu_time.rst): 180 CPU-minutes for the whole sign-off with its faults (CI run of commit 59b5d40), against 200.
+     - CPU time of every bench and corner from the CI run (doc/cpu_time.rst): 336.6
+       CPU-minutes for the whole sign-off with its faults (CI run of commit 9eb04a7), against
+       200, not met (row 20).
    * - 10
      - minor
      - Cell capacitance at cap low is 25.1 fF, not 26.7 fF.
@@ -110,7 +117,7 @@ yet) unless the row says otherwise.
        share and opens it one step before Isolate. The residual is measured as a known input
        difference from that equalized state, by a differential step through 1 fF on each input
        and the difference read just before SAE.
-     - ``trim`` bench, row ``offset_trimmed``: 2.2 to 3.7 mV over five samples at tt, met.
+     - ``trim`` bench, row ``offset_trimmed``: 1.6 to 3.7 mV over five samples at tt, met.
    * - 13
      - serious
      - Signal at ss_cold (review of the first landing). Near VBLP + 0.1 V a switch of the

@@ -165,6 +165,12 @@ These rows are reported, not limits.
 A window that misses the flip is now doubled from its last probe, on the side that no probe reached, and searched again, up to three times; in the CI run four samples needed it and all of them were measured.
 One sample still stops: at ff_hot, sample 1, amplifier R_T decided high at a read difference of 4.29 mV after deciding low at 4.42 mV, a reversal of 0.13 mV against the 0.1 mV that the script allows for the solver's noise, so that sample's corner residual and untrimmed offset are not measured (CI run).
 
+That stop was the reading, not the decision.
+The bisection only ever narrows the step amplitude, so the decisions are ordered by construction, and what reversed was the input difference read just before SAE.
+Read at one amplitude in four probes of the code search, R_T's equalized difference came out 0.87, 0.76, 0.76 and 0.70 mV, and at ff_hot's own supply and temperature R_M's readings lay up to 0.53 mV off a straight line through its six probes (``trim`` bench, ff_hot, samples 1 and 2, schematic).
+The offset is now taken from a straight line fitted through every probe of an amplifier: its slope times the amplitude midway between the last probes on each side of the flip.
+The script stops if the slope is not within a factor of two of the coupling ratio (a swapped or open step) or if a reading lies more than 1 mV, or 2% of the largest difference, off the line.
+
 Planted storage-diffusion fault not caught
 ------------------------------------------
 

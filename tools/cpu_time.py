@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
-"""Writes doc/cpu_time.rst from the run folders of a `signoff run`.
+"""Writes doc/cpu_time.rst from the run folders of a `signoff run` and the log of .ci/run.
 
-Every simulation runs on one thread, so the time from a run's command file to the last file
-it wrote is its CPU time. Usage: python3 tools/cpu_time.py build/signoff/mldram "what run" > doc/cpu_time.rst
+Every simulation runs on one thread, so the time from a run's command file to the last file it
+wrote bounds its CPU time; on a loaded machine a run waits for memory and the bound is high. The
+processor time itself is the children's line of the shell's `times`, which .ci/run prints last.
+Usage: python3 tools/cpu_time.py build/signoff/mldram "what run" CI_LOG > doc/cpu_time.rst
 """
 import os
+import re
 import sys
 from collections import defaultdict
 
@@ -25,10 +28,31 @@ def minutes(path, files):
     return (max(stamps) - min(commands)) / 60.0
 
 
+TIMES_MARKER = "=== processor time"
+TIME = re.compile(r"^(\d+)m(\d+(?:\.\d+)?)s$")
+
+
+def processor_minutes(log):
+    """User plus system minutes of the children, from the two lines after the marker."""
+    with open(log, encoding="utf-8", errors="replace") as handle:
+        lines = handle.read().splitlines()
+    if TIMES_MARKER not in lines:
+        raise SystemExit(f"{log} has no line '{TIMES_MARKER}'")
+    following = lines[lines.index(TIMES_MARKER) + 1:lines.index(TIMES_MARKER) + 3]
+    if len(following) != 2:
+        raise SystemExit(f"{log} ends before the children's times")
+    fields = following[1].split()
+    matches = [TIME.match(field) for field in fields]
+    if len(fields) != 2 or not all(matches):
+        raise SystemExit(f"{log}: cannot read the children's times from '{following[1]}'")
+    return sum(int(match.group(1)) + float(match.group(2)) / 60.0 for match in matches)
+
+
 def main():
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: cpu_time.py RUN_FOLDER DESCRIPTION")
-    top, description = sys.argv[1], sys.argv[2]
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: cpu_time.py RUN_FOLDER DESCRIPTION CI_LOG")
+    top, description, log = sys.argv[1], sys.argv[2], sys.argv[3]
+    processor = processor_minutes(log)
     if not os.path.isdir(os.path.join(top, "spec")):
         raise SystemExit(f"{top} has no spec folder")
     rows = defaultdict(dict)
@@ -48,8 +72,10 @@ def main():
     print("====================")
     print()
     print(f"Written by tools/cpu_time.py from {description}.")
-    print("Each simulation runs on one thread, so the time from a run's command to its last output is its CPU time.")
-    print(f"The whole check took {total:.1f} CPU-minutes against the budget of 200.")
+    print(f"The whole of .ci/run took {processor:.1f} minutes of processor time (user and system, from the shell's")
+    print("`times`) against the budget of 200 CPU-minutes.")
+    print("Each simulation runs on one thread, so the time from a run's command to its last output bounds its CPU")
+    print(f"time; with every core busy a run also waits for memory. These bounds, run by run, add up to {total:.1f} minutes.")
     print()
     labels = [group + " (all)" for group in rows] + ["Bench"]
     runs = [run for group in rows for run in rows[group]] + ["Run"]

@@ -18,18 +18,20 @@ namespace eval trim {
     variable edge_ns 0.1
 
     # measured input difference per volt of step amplitude (tt), and the bisection spans in mV;
-    # each span is a half width: the residual at 1.8 V and 27 C is resolved to about 0.25 mV,
-    # the residual at the corner to about 0.9 mV and the untrimmed offset to about 0.8 mV
+    # each span is a half width: the residual at 1.8 V and 27 C is resolved to about 0.3 mV,
+    # the residual at the corner to about 1 mV and the untrimmed offset to about 0.8 mV. A candidate's
+    # offset lies within one step (up to 6 mV) of zero, so its window runs from -1 to 8 mV
     variable coupling_ratio 0.166
-    variable candidate_span 8.0
-    variable candidate_steps 6
-    variable corner_span 30.0
-    variable corner_steps 6
+    variable candidate_span 4.5
+    variable candidate_steps 5
+    variable corner_span 16.0
+    variable corner_steps 5
     variable untrimmed_span 50.0
     variable untrimmed_steps 7
     variable search_steps 4
     variable widen_rounds 3
     variable residual_limit_mv 4.0
+    variable scatter_mv 1.0
     variable tran_step 1n
 }
 
@@ -168,10 +170,11 @@ proc trim::bisect_update {state decisions differences} {
     return $state
 }
 
-# difference at zero amplitude: intercept of a straight line through the probes
-proc trim::intercept {probes} {
+# straight line through the probes, difference against amplitude: slope, intercept and the largest
+# distance of a probe from the line
+proc trim::line_fit {probes} {
     set count [expr {[llength $probes] / 2}]
-    if {$count < 2} { error "too few probes for the equalized difference" }
+    if {$count < 2} { error "too few probes for a line through the measured differences" }
     set sum_a 0.0; set sum_d 0.0; set sum_aa 0.0; set sum_ad 0.0
     foreach {amplitude difference} $probes {
         set sum_a [expr {$sum_a + $amplitude}]
@@ -182,12 +185,21 @@ proc trim::intercept {probes} {
     set spread [expr {$count * $sum_aa - $sum_a * $sum_a}]
     if {$spread <= 0} { error "probes at one amplitude only" }
     set slope [expr {($count * $sum_ad - $sum_a * $sum_d) / $spread}]
-    expr {($sum_d - $slope * $sum_a) / $count}
+    set intercept [expr {($sum_d - $slope * $sum_a) / $count}]
+    set scatter 0.0
+    foreach {amplitude difference} $probes {
+        set scatter [expr {max($scatter, abs($difference - $intercept - $slope * $amplitude))}]
+    }
+    list $slope $intercept $scatter
 }
 
-# offset in mV from the equalized state: the measured difference midway between the last
-# probes on each side of the flip, less the difference that equalization itself leaves
+# offset in mV from the equalized state: the line's difference midway between the last probes on
+# each side of the flip, less its difference at zero amplitude. A single reading carries some
+# 0.5 mV of solver noise, so the line, not the last two readings, sets the offset; a line that does
+# not rise with the coupling, or readings far off it, mean the step or its reading is broken
 proc trim::bisect_offsets {state} {
+    variable coupling_ratio
+    variable scatter_mv
     set result [dict create]
     dict for {name entry} $state {
         set low [dict get $entry dv_low]
@@ -197,12 +209,22 @@ proc trim::bisect_offsets {state} {
                        $name [dict get $entry low] [dict get $entry high] \
                        [expr {$low eq "" ? "[expr {$high * 1e3}] with Q high" : "[expr {$low * 1e3}] with Q low"}]]
         }
-        # the solver's own noise on the read difference is some 0.02 mV, so only a larger reversal is an error
-        if {$high < $low - 0.1e-3} {
-            error "decision of $name is not monotonic: [expr {$low * 1e3}] mV low, [expr {$high * 1e3}] mV high"
+        lassign [line_fit [dict get $entry probes]] slope intercept scatter
+        if {$slope < 0.5 * $coupling_ratio || $slope > 2.0 * $coupling_ratio} {
+            error [format "measured difference of %s does not follow the step: %.3f V/V against %.3f" \
+                       $name $slope $coupling_ratio]
         }
-        set equalized [intercept [dict get $entry probes]]
-        dict set result $name [expr {(($low + $high) / 2.0 - $equalized) * 1e3}]
+        set span 0.0
+        foreach {amplitude difference} [dict get $entry probes] {
+            set span [expr {max($span, abs($difference - $intercept))}]
+        }
+        set allowed [expr {max($scatter_mv * 1e-3, 0.02 * $span)}]
+        if {$scatter > $allowed} {
+            error [format "measured difference of %s is %.2f mV off the line through its probes (%.2f mV allowed)" \
+                       $name [expr {$scatter * 1e3}] [expr {$allowed * 1e3}]]
+        }
+        set middle [expr {([dict get $entry low] + [dict get $entry high]) / 2.0}]
+        dict set result $name [expr {$slope * $middle * 1e3}]
     }
     return $result
 }
@@ -322,12 +344,13 @@ proc trim::write_deck {path header netlist root} {
     close $handle
 }
 
-# one ngspice session
+# one ngspice session; it reads sign-off's start-up file like every other bench, whose
+# compatibility mode and skipped model checks also cut the netlist's loading from 30 s to 5 s
 
 proc trim::open_session {deck log} {
     variable session
     variable session_log
-    set session [open [list |ngspice -n -p $deck 2>@1] r+]
+    set session [open [list |ngspice -p $deck 2>@1] r+]
     fconfigure $session -buffering line
     set session_log [open $log w]
     foreach line [send {set num_threads=1}] {

@@ -57,6 +57,7 @@ proc run_search {amplifiers} {
 # coupling: measured difference in volts = ratio * amplitude + equalized imbalance;
 # offsets are counted from the equalized state
 proc run_bisection {offsets_mv ratio imbalance_mv range steps} {
+    set trim::coupling_ratio 0.1
     set windows [dict map {name offset} $offsets_mv {list [expr {-$range}] $range}]
     set state [trim::bisect_init $windows]
     for {set i 0} {$i < $steps} {incr i} {
@@ -96,9 +97,13 @@ check "bisect +3.1 mV" {dict get [run_bisection {A 3.1} 0.1 0.0 0.12 7] A} 3.1 0
 check "bisect -3.1 mV" {dict get [run_bisection {A -3.1} 0.1 0.0 0.12 7] A} -3.1 0.25
 check "bisect with imbalance" {dict get [run_bisection {A 3.1} 0.1 0.8 0.12 7] A} 3.1 0.25
 check "bisect with negative imbalance" {dict get [run_bisection {A -2.0} 0.1 -2.6 0.12 7] A} -2.0 0.25
-check "intercept" {trim::intercept {0.0 0.002 0.1 0.012 -0.05 -0.003}} 0.002 1e-9
-check_error "intercept one probe" {trim::intercept {0.1 0.012}} "too few*"
-check "bisect half coupling" {dict get [run_bisection {A 3.1} 0.05 0.0 0.24 8] A} 3.1 0.25
+check "line intercept" {lindex [trim::line_fit {0.0 0.002 0.1 0.012 -0.05 -0.003}] 1} 0.002 1e-9
+check "line slope" {lindex [trim::line_fit {0.0 0.002 0.1 0.012 -0.05 -0.003}] 0} 0.1 1e-9
+check "line scatter" {lindex [trim::line_fit {0.0 0.0 0.1 0.01 0.2 0.023}] 2} 0.001 1e-6
+check_error "line one probe" {trim::line_fit {0.1 0.012}} "too few*"
+check_error "line one amplitude" {trim::line_fit {0.1 0.012 0.1 0.013}} "*one amplitude*"
+check "bisect lower coupling" {dict get [run_bisection {A 3.1} 0.06 0.0 0.2 8] A} 3.1 0.25
+check_error "bisect coupling under half" {run_bisection {A 1.0} 0.04 0.0 0.3 8} "*does not follow the step*"
 check "bisect untrimmed" {dict get [run_bisection {A -21.7} 0.1 0.0 0.30 9] A} -21.7 0.25
 check "bisect two amplifiers" {
     set result [run_bisection {A 2.2 B -5.0} 0.1 0.0 0.12 7]
@@ -113,6 +118,7 @@ check "window width" {
     expr {$high - $low}
 } 0.060241 1e-6
 check "window feeds bisection" {
+    set trim::coupling_ratio 0.1
     set windows [dict create A [trim::window 4.0 5.0 0.0008 0.1]]
     set state [trim::bisect_init $windows]
     for {set i 0} {$i < 6} {incr i} {
@@ -139,6 +145,7 @@ proc run_widened {offsets_mv range steps rounds} {
         list $decisions $differences
     }
     set trim::widen_rounds $rounds
+    set trim::coupling_ratio 0.1
     set windows [dict map {name offset} $offsets_mv {list [expr {-$range}] $range}]
     set failed [catch {trim::measure_offsets 1.8 27 3.3 {} $windows $steps} result]
     rename trim::cycle {}
@@ -169,19 +176,35 @@ check "bisect widened leaves others" {
 } {1 1}
 check_error "bisect far outside after widening" {run_widened {A 500.0} 0.12 7 2} "*outside the bisection range*"
 check "bisect inside needs no widening" {dict get [run_widened {A -4.0} 0.12 7 0] A} -4.0 0.25
-check_error "bisect not monotonic" {
+check_error "bisect reading falls with the step" {
     set state [trim::bisect_init {A {-0.1 0.1}}]
     set state [trim::bisect_update $state {A 1} {A 0.004}]
     set state [trim::bisect_update $state {A 0} {A 0.006}]
     set state [trim::bisect_update $state {A 0} {A 0.007}]
     trim::bisect_offsets $state
-} "*not monotonic*"
-check "bisect small reversal within solver noise" {
+} "*does not follow the step*"
+check_error "bisect reading off the line" {
+    set trim::coupling_ratio 0.166
     set state [trim::bisect_init {A {-0.1 0.1}}]
-    set state [trim::bisect_update $state {A 1} {A 0.00090}]
-    set state [trim::bisect_update $state {A 0} {A 0.00092}]
-    expr {abs([dict get [trim::bisect_offsets $state] A]) < 5}
-} 1
+    foreach {decision difference} {0 0.0 1 0.012 0 0.0026 1 0.0045 0 0.0011} {
+        set state [trim::bisect_update $state [list A $decision] [list A $difference]]
+    }
+    trim::bisect_offsets $state
+} "*off the line*"
+# readings of 0.166 V/V with 0.2 mV of alternating noise and a flip at 1.33 mV: the last two readings
+# reverse, the line still gives the offset
+check "bisect reversal within solver noise" {
+    set trim::coupling_ratio 0.166
+    set state [trim::bisect_init {A {-0.06 0.06}}]
+    set noise 0.0002
+    for {set i 0} {$i < 7} {incr i} {
+        set amplitude [dict get [trim::bisect_amplitudes $state] A]
+        set difference [expr {0.166 * $amplitude + $noise}]
+        set noise [expr {-$noise}]
+        set state [trim::bisect_update $state [list A [expr {0.166 * $amplitude * 1e3 > 1.33}]] [list A $difference]]
+    }
+    dict get [trim::bisect_offsets $state] A
+} 1.33 0.25
 check_error "bisect missing result" {trim::bisect_update [trim::bisect_init {A {-0.1 0.1} B {-0.1 0.1}}] {A 1 B 0} {A 0.001}} "no result for B"
 
 # worst absolute value, in both orders

@@ -36,8 +36,9 @@ CROSSED_BENCHES ?= wordline_driver control_driver droop access trim
 crossed: all
 	tools/crossed_corners.sh $(CROSSED_BENCHES)
 
-# drawn blocks, written as GDS into build/layout/BLOCK/
-LAYOUT_BLOCKS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+# drawn blocks, written as GDS into build/layout/BLOCK/; the section reads the others' GDS, so it comes last
+LAYOUT_BLOCKS := $(filter-out section,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))) \
+                 $(filter section,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # Magic exits 0 after a script error, so a block whose GDS was not written again fails here
 layout:

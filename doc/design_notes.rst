@@ -170,6 +170,7 @@ The bisection only ever narrows the step amplitude, so the decisions are ordered
 Read at one amplitude in four probes of the code search, R_T's equalized difference came out 0.87, 0.76, 0.76 and 0.70 mV, and at ff_hot's own supply and temperature R_M's readings lay up to 0.53 mV off a straight line through its six probes (``trim`` bench, ff_hot, samples 1 and 2, schematic).
 The offset is now taken from a straight line fitted through every probe of an amplifier: its slope times the amplitude midway between the last probes on each side of the flip.
 The script stops if the slope is not within a factor of two of the coupling ratio (a swapped or open step) or if a reading lies more than 1 mV, or 2% of the largest difference, off the line.
+With that, both samples at ff_hot are measured: residuals at the corner of 4.38 and 10.8 mV, untrimmed offsets of 19.4 and 17.2 mV (``trim`` bench, ff_hot, samples 1 and 2, schematic).
 
 Planted storage-diffusion fault not caught
 ------------------------------------------

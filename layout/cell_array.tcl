@@ -28,9 +28,12 @@ set switch_options {m 1 nf 1 guard 0 topc 1 botc 0 diffcov 50 viasrc 0 viadrn 0}
 set row_pitch 5.55
 set row_count 6
 set band_pitch 15.7
-set line_offset 2.8
 set subrow_gap 6.8
 set line_width 0.14
+
+# the sub-bitline sits 0.6 um outside the plate sheet: closer, it couples more to the sheet, and further
+# out it runs along the pfet gate strap of its second switch slot
+set line_offset 2.65
 
 # switch slots: first slot out from the sub-row centre, slot pitch, nfet to pfet, spine back from the
 # pfet, control line pitch, REF climbs from the nfet or the pfet outer diffusion

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes doc/plots/cell_array.png from build/layout/cell_array/cell_array.gds (run `make layout` first)."""
+"""Writes doc/plots/BLOCK.png from build/layout/BLOCK/BLOCK.gds (run `make layout` first); BLOCK defaults to cell_array."""
 import os
 import sys
 
@@ -34,7 +34,8 @@ def main():
         view.set_layer_properties(layer, properties)
         layer.next()
     view.zoom_fit()
-    view.save_image(png, 700, 1100)
+    box = view.active_cellview().cell.dbbox()
+    view.save_image(png, 900, max(200, round(900 * box.height() / box.width())))
     print(f"wrote {png}")
 
 

@@ -18,14 +18,13 @@ namespace eval trim {
     variable edge_ns 0.1
 
     # measured input difference per volt of step amplitude (tt), and the bisection spans in mV;
-    # each span is a half width: the residual at 1.8 V and 27 C is resolved to about 0.3 mV,
-    # the residual at the corner to about 1 mV and the untrimmed offset to about 0.8 mV. A candidate's
-    # offset lies within one step (up to 6 mV) of zero, so its window runs from -1 to 8 mV
+    # each span is a half width: the residual at 1.8 V and 27 C is resolved to about 0.25 mV,
+    # the residual at the corner to about 0.9 mV and the untrimmed offset to about 0.8 mV
     variable coupling_ratio 0.166
-    variable candidate_span 4.5
-    variable candidate_steps 5
-    variable corner_span 16.0
-    variable corner_steps 5
+    variable candidate_span 8.0
+    variable candidate_steps 6
+    variable corner_span 30.0
+    variable corner_steps 6
     variable untrimmed_span 50.0
     variable untrimmed_steps 7
     variable search_steps 4

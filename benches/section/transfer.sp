@@ -1,8 +1,6 @@
-transfer ratio of one sub-bitline of the drawn blocks
-* the section's blocks joined as in design/section.spice, without its estimated wire: a level-3 cell
-* on BT0 shares with its sub-bitline and amplifier input alone, and the three-line ratio follows.
-* The amplifier is not drawn yet, so its schematic stands in without input wiring
-.include $ROOT/design/sense_amp.spice
+transfer ratio of one sub-bitline of the drawn section
+* a level-3 cell on BT0 shares with its sub-bitline and amplifier input alone, and the three-line ratio follows;
+* node names are those of the extracted section, which signoff/section.toml always simulates
 
 vdd vdd_src 0 {vdd}
 rvdd vdd_src VDD 0.5
@@ -24,7 +22,27 @@ risob isob_src ISOB 100
 vwl wl_src 0 pwl(0 0 25n 0 25.5n {vpp})
 rwl wl_src WL0 100
 
-* off controls and idle inputs
+* off controls and idle inputs; the rows and switches that stay off are tied inside each copy
+roff11 PRE VSS 100
+ron4 PREB VDD 100
+roff12 EQ VSS 100
+ron5 EQB VDD 100
+roff13 SAE VSS 100
+ron6 SAPB VDD 100
+roff14 WE VSS 100
+rtrim trim VSS 1k
+
+* two copies of the drawn section: in the first the cell on BT0 holds level 3, in the second VBLP, so
+* the second line moves by the word line's kick alone and the difference of the two is the charge shared
+.subckt slice WL0 GEN GENB ISO ISOB PRE PREB EQ EQB SAE SAPB WE trim VBLP VDD VSS
+xsection WL0 WL1 WL2 WL3 RW0 RW1 GW0 GW1
++ GEN GENB REF0 REF0B REF1 REF1B SWT0 SWT0B SWT1 SWT1B ISO ISOB
++ PRE PREB EQ EQB SAE SAPB WE
++ VSS VSS VSS VSS VSS VSS qt qm qb
++ trim trim trim trim trim trim trim trim trim trim trim trim
++ VBLP VBLP VBLP
++ bt0 bt1 bm0 bm1 bb0 bb1 et0 et1 em0 em1 eb0 eb1
++ VDD VBLP VSS section
 roff0 WL1 VSS 100
 roff1 WL2 VSS 100
 roff2 WL3 VSS 100
@@ -40,29 +58,11 @@ ron0 REF0B VDD 100
 ron1 REF1B VDD 100
 ron2 SWT0B VDD 100
 ron3 SWT1B VDD 100
-roff11 PRE VSS 100
-ron4 PREB VDD 100
-roff12 EQ VSS 100
-ron5 EQB VDD 100
-roff13 SAE VSS 100
-ron6 SAPB VDD 100
-roff14 WE VSS 100
-rtrim trim VSS 1k
+.ends slice
 
-xarray WL0 WL1 WL2 WL3 RW0 RW1 GW0 GW1
-+ GEN GENB REF0 REF0B REF1 REF1B SWT0 SWT0B SWT1 SWT1B ISO ISOB
-+ VBLP VBLP VBLP
-+ bt0 bt1 bm0 bm1 bb0 bb1 et0 et1 em0 em1 eb0 eb1
-+ at0 at1 am0 am1 ab0 ab1 VDD VSS cell_array
-xsat at0 at1 SAE SAPB trim trim trim trim WE VSS VSS qt qbt VDD VSS sense_amp
-xsam am0 am1 SAE SAPB trim trim trim trim WE VSS VSS qm qbm VDD VSS sense_amp
-xsab ab0 ab1 SAE SAPB trim trim trim trim WE VSS VSS qb qbb VDD VSS sense_amp
-xpt at0 at1 PRE PREB EQ EQB VBLP VDD VSS precharge
-xpm am0 am1 PRE PREB EQ EQB VBLP VDD VSS precharge
-xpb ab0 ab1 PRE PREB EQ EQB VBLP VDD VSS precharge
-
-* the cell starts at VDD
-.ic v(xarray.st0t)={vdd}
+xshare WL0 GEN GENB ISO ISOB PRE PREB EQ EQB SAE SAPB WE trim VBLP VDD VSS slice
+xkick WL0 GEN GENB ISO ISOB PRE PREB EQ EQB SAE SAPB WE trim VBLP VDD VSS slice
+.ic v(xshare.xsection.xarray_st0t)={vdd} v(xkick.xsection.xarray_st0t)={vdd/2}
 
 * cell capacitance: 10 fC into a lone plate
 rprobe sn_cap 0 1T
@@ -71,11 +71,14 @@ xcap_store sn_cap VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
 .option num_threads=1
 .tran 0.1n 45n
-.meas tran cell_before find v(xarray.st0t) at=24.9n
-.meas tran line_before find v(at0) at=24.9n
-.meas tran line_after find v(at0) at=44.9n
-.meas tran cell_after find v(xarray.st0t) at=44.9n
-.meas tran one_line_ratio param='(line_after-line_before)/(cell_before-line_before)'
+.meas tran cell_before find v(xshare.xsection.xarray_st0t) at=24.9n
+.meas tran line_before find v(xshare.xsection.at0) at=24.9n
+.meas tran line_after find v(xshare.xsection.at0) at=44.9n
+.meas tran kick_cell_before find v(xkick.xsection.xarray_st0t) at=24.9n
+.meas tran kick_before find v(xkick.xsection.at0) at=24.9n
+.meas tran kick_after find v(xkick.xsection.at0) at=44.9n
+.meas tran kick_mv param='(kick_after-kick_before)*1000'
+.meas tran one_line_ratio param='((line_after-line_before)-(kick_after-kick_before))/((cell_before-line_before)-(kick_cell_before-kick_before))'
 .meas tran vc_step find v(sn_cap) at=20n
 .meas tran cell_ff param='10/vc_step'
 .meas tran cbl_ff param='cell_ff*(1-one_line_ratio)/one_line_ratio'

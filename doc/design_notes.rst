@@ -201,6 +201,18 @@ Switches without their own guard rings, wired on local interconnect and packed a
 With those values in the schematic's estimates the function pattern misread one level at ss_cold (``function`` bench, ss_cold, schematic, cycle 15), so the schematic keeps the budget and the layout must come down to it.
 T and B stay 2.2 fF heavier than M because of their REF climbs, which also tilts the references of L and R toward the rails.
 
+With the section assembled and extracted, one drawn sub-bitline with its amplifier and precharge pair is 29.5 to 31 fF against the plan's 20 fF, a transfer ratio of 0.22 at ff_hot, 0.24 at tt and 0.27 at ss_cold against 0.29 (``transfer`` bench of signoff/section.toml, extracted).
+The devices alone are 16.3 fF (the same bench on the section's schematic without wire), which at VBLP splits into 9.9 fF of array devices with ISO and SWT on, 6.2 fF of amplifier input and 1.4 fF of precharge pair (small-signal runs of the blocks' schematics at tt).
+The drawn wire adds 13 to 14.5 fF: 8.6 fF on the array's T and B lines, 3.8 fF inside the amplifier after a second drawing (5.1 fF in the first), 1.6 fF through the precharge pair and 0.8 fF of route between the blocks.
+Within the array's floorplan the line cannot fall much below 6 fF on M and 8 fF on T and B, because every REF connection spans one band pitch of metal 4.
+The plan's budget is therefore missed by the devices and the floorplan together, not by one slip of drawing.
+A sub-bitline near 20 fF needs single-device switches (two junctions and one channel where a transmission gate has four and two), a smaller latch input or one isolated from the line while charge is shared, and an array whose REF switches join lines end to end.
+The section's row stays pending with these figures, and signoff/mldram.toml still simulates the schematic with the plan's estimates.
+
+The bench that reported 0.32 at ff_hot before took the line's step when the word line opened the cell, which also holds the word line's kick through the access device and the wiring (46 mV of the step at tt from the devices alone, 64 mV drawn).
+That kick does not depend on the stored level, so the bench now runs two copies of the section, one with the cell at level 3 and one at VBLP, and takes the difference.
+The drawn data lines receive about three times the kick of the reference lines through RW1, which a read sees as an offset between data and reference.
+
 Solver time of the column group
 -------------------------------
 
@@ -226,3 +238,24 @@ Layout build that passed on a failed script
 Magic exits 0 after an error in a layout script, so a planted fault that broke a script left the previous GDS in place, and LVS passed on it.
 The layout target now removes each block's GDS before the build and fails when it is not written again; it also makes its own build folders, which a clean clone lacks.
 
+
+Trim deck in another compatibility mode
+---------------------------------------
+
+Sign-off starts every bench's ngspice with its own start-up file, which selects the HSPICE compatibility mode the kit needs and skips the model checks.
+The trim script started its session with ``-n``, which ignores that file, so its deck loaded in 32 s against 5 s (the trim deck loaded both ways, tt), and its mismatch draws differ from those of the same seed under sign-off's file (six latch transistors drawn both ways gave other currents with the same spread).
+The session now reads the start-up file.
+The draws of a sample differ from those of the last CI run, so the trim figures of that run and the next are of different samples.
+
+Amplifiers that shift each other's trim through SAE
+---------------------------------------------------
+
+At ss_cold, sample 1, the code search put section C's amplifier T at +6 and +7, yet both codes then measured offsets of +14 and +17 mV, and in sample 2 five amplifiers measured a larger offset at the lower candidate than at the upper one (``trim`` bench, ss_cold, samples 1 and 2, at 1.8 V and 27 C, schematic).
+The decision of one amplifier depends on the codes of the others.
+With the codes of the search's third step, C_T at +6 decided high, and with C_M's code alone moved from +6 to 0 it decided low (same deck and sample, single trim cycles).
+Every tail finger has its gate on SAE, and a finger whose switches join it to VSS forms its channel when SAE rises, so the SAE line's load, and with it the edge that every latch sees, changes with the codes.
+A finger's share of the tail current at the moment of decision depends on that edge, so the trim step of one amplifier moves with the others' codes, most at ss_cold where the edge is slowest.
+
+The script searched and measured each candidate with every amplifier at its own candidate, so the chosen mixture of codes was never measured at 1.8 V and 27 C.
+It now measures the chosen codes again, together, and reports that figure as the residual at every corner, tt included.
+The cause is in the amplifier: a finger switched on its drain side, with its source always on VSS, would load SAE alike at every code, and that is the change proposed for the trim's redesign.

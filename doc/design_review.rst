@@ -233,3 +233,44 @@ assembled from its drawn blocks yet) unless the row says otherwise.
        transistors and low with slow ones.
      - Each block's shortest bench was run there once, outside CI (``make crossed``).
      - doc/crossed_corners.rst: every block met its rows at all six crossings (access 20.2 to 22.7 ns with the read right, trim residual at most 1.3 mV without mismatch, droop at most 36.9 mV in 50 us, word line edges at most 1.57 ns, control edges at most 0.33 ns and skew 75 ps); the 200 us droop stretch row is missed at the two hot fast crossings.
+   * - 27
+     - serious
+     - The drawn sub-bitline is far above the plan's 20 fF: 29.5 to 31 fF with its amplifier and
+       precharge pair, of which 16.3 fF are devices (array switches with ISO and SWT on 9.9 fF,
+       amplifier input 6.2, precharge 1.4) and 13 to 14.5 fF drawn wire (array line 8.6,
+       amplifier 3.8, precharge 1.6, route 0.8).
+     - Open. A second drawing of the amplifier took its inputs from 5.1 to 3.8 fF; the array's
+       floorplan holds its lines near 8 fF. Proposed: single-device switches, a latch input kept
+       off the line while charge is shared, REF switches that join lines end to end.
+     - ``transfer`` bench of signoff/section.toml, extracted section: 0.22 at ff_hot, 0.24 at tt, 0.27 at ss_cold against 0.29, pending; the same bench on the schematic without wire gives 16.3 fF. ``signal`` at tt on the extracted section without mismatch: 45.4 mV against 81.0 mV on the schematic (single runs).
+   * - 28
+     - serious
+     - The transfer bench took the line's whole step when the word line opened the cell,
+       which holds the word line's kick (46 mV from the devices alone, 64 mV drawn, at tt) as
+       if it were shared charge, and so reported 0.32 at ff_hot where the capacitances give 0.22.
+     - The bench runs a second copy with the cell at VBLP and takes the difference.
+     - ``transfer`` bench, extracted section, three corners (single runs); the drawn data lines get about three times the kick of the reference lines through RW1.
+   * - 29
+     - serious
+     - The trim step of one amplifier depends on the other amplifiers' codes, because every tail
+       finger loads SAE when its switches join it to VSS. At ss_cold one amplifier's decision at
+       the same code and input flipped when a neighbour's code alone changed, and searched
+       candidates came out 14 to 17 mV off zero.
+     - The script measures the chosen codes again, all together, and reports that residual at
+       every corner. Proposed for the amplifier: fingers switched on the drain side, so SAE sees
+       the same load at every code.
+     - ``trim`` bench at ss_cold, samples 1 and 2, and single trim cycles of the same deck (design notes, "Amplifiers that shift each other's trim through SAE").
+   * - 30
+     - minor
+     - The trim session started ngspice without sign-off's start-up file, so it ran in another
+       compatibility mode, loaded in 32 s against 5 s and drew other mismatch samples than the
+       benches that sign-off starts.
+     - The session reads the start-up file.
+     - ``trim`` bench log: "Compatibility modes selected: hs a"; tt load time measured both ways.
+   * - 31
+     - minor
+     - A trim sample stopped because two readings of the input difference reversed by 0.13 mV;
+       the readings carry up to 1 mV of solver noise at ss_cold.
+     - The offset is taken from a straight line through every probe, with checks on its slope
+       and on each reading's distance from it (tests/trim/run.tcl).
+     - ``trim`` bench at ff_hot, samples 1 and 2: both measured (single run).

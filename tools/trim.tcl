@@ -18,19 +18,20 @@ namespace eval trim {
     variable edge_ns 0.1
 
     # measured input difference per volt of step amplitude (tt), and the bisection spans in mV;
-    # each span is a half width: the residual at 1.8 V and 27 C is resolved to about 0.25 mV,
-    # the residual at the corner to about 0.9 mV and the untrimmed offset to about 0.8 mV
+    # each span is a half width: a candidate code is resolved to about 0.5 mV, the chosen codes'
+    # residual at 1.8 V and 27 C to about 0.25 mV, at another corner to about 0.9 mV, and the
+    # untrimmed offset to about 1.6 mV
     variable coupling_ratio 0.166
     variable candidate_span 8.0
-    variable candidate_steps 6
+    variable candidate_steps 5
     variable corner_span 30.0
     variable corner_steps 6
     variable untrimmed_span 50.0
-    variable untrimmed_steps 7
+    variable untrimmed_steps 6
     variable search_steps 4
     variable widen_rounds 3
     variable residual_limit_mv 4.0
-    variable scatter_mv 1.0
+    variable scatter_mv 2.0
     variable tran_step 1n
 }
 
@@ -193,8 +194,8 @@ proc trim::line_fit {probes} {
 }
 
 # offset in mV from the equalized state: the line's difference midway between the last probes on
-# each side of the flip, less its difference at zero amplitude. A single reading carries some
-# 0.5 mV of solver noise, so the line, not the last two readings, sets the offset; a line that does
+# each side of the flip, less its difference at zero amplitude. A single reading carries up to
+# 1 mV of solver noise at ss_cold, so the line, not the last two readings, sets the offset; a line that does
 # not rise with the coupling, or readings far off it, mean the step or its reading is broken
 proc trim::bisect_offsets {state} {
     variable coupling_ratio
@@ -562,15 +563,16 @@ proc trim::run {} {
         dict set residuals $name [dict get $source $name]
     }
 
-    # residual and untrimmed offset at the corner's own supply and temperature
+    # residual with every amplifier at its chosen code, at the corner's own supply and temperature.
+    # An amplifier's step depends on the others' codes through the load they put on SAE, and each
+    # candidate was measured with the others at their candidates, so the chosen set is measured again
     set nominal [expr {$setting(VDD) == 1.8 && $setting(TEMP) == 27 && $setting(VPP) == 3.3}]
+    set span [expr {$nominal ? $candidate_span : $corner_span}]
     set windows [dict create]
     foreach name $amplifiers {
-        dict set windows $name [window [dict get $residuals $name] $corner_span 0 $coupling_ratio]
+        dict set windows $name [window [dict get $residuals $name] $span 0 $coupling_ratio]
     }
-    if {!$nominal} {
-        set residuals [measure_offsets $setting(VDD) $setting(TEMP) $setting(VPP) $codes $windows $corner_steps]
-    }
+    set residuals [measure_offsets $setting(VDD) $setting(TEMP) $setting(VPP) $codes $windows $corner_steps]
     set zero_codes [dict map {name code} $codes {expr 0}]
     set windows [dict create]
     foreach name $amplifiers {

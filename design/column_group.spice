@@ -77,7 +77,10 @@ xdswt1 SWT1 swt1_line swt1b_line VDDR VSS control_driver m=3
 xdiso ISO iso_line isob_line VDDR VSS control_driver m=3
 xdpre PRE pre_line preb_line VDDR VSS control_driver m=3
 xdeq EQ eq_line eqb_line VDDR VSS control_driver m=3
-xdsae SAE sae_line sapb_line VDDR VSS control_driver m=3
+* four drivers a section on the amplifier enables: a tail finger loads SAE only when its switches join
+* it to VSS, so SAE's edge moves with every trim code on the row, and a slow edge changes how much a
+* finger counts at the decision; at m=3 one amplifier's decision at ss_cold turned with a neighbour's code
+xdsae SAE sae_line sapb_line VDDR VSS control_driver m=12
 xdwe WE we_line web_line VDDR VSS control_driver m=3
 xlgen gen_line genb_line VDD VSS row_load_ctl m=3
 xlref0 ref0_line ref0b_line VDD VSS row_load_ctl m=3

@@ -258,4 +258,29 @@ A finger's share of the tail current at the moment of decision depends on that e
 
 The script searched and measured each candidate with every amplifier at its own candidate, so the chosen mixture of codes was never measured at 1.8 V and 27 C.
 It now measures the chosen codes again, together, and reports that figure as the residual at every corner, tt included.
-The cause is in the amplifier: a finger switched on its drain side, with its source always on VSS, would load SAE alike at every code, and that is the change proposed for the trim's redesign.
+A finger switched on its drain side, with its source always on VSS, would load SAE alike at every code; drawn on a scratch copy of the schematic it was not kept, because the tail node's capacitance then depends on the sign bit.
+The fix is a stiffer SAE line: four control drivers a section on it (``m=12`` in design/column_group.spice, against three), so that the edge no longer waits on the fingers' load.
+With it every searched pair of candidates at ss_cold lies within one step of zero, in both samples (``trim`` bench, ss_cold, samples 1 and 2, schematic), where before two of them lay 14 to 17 mV off.
+With the drivers and the fingers below, the energy row reads 4.85 pJ at tt (4.77 pJ in the last CI run) and access 23.5 ns at ss_cold (22.7 ns), single runs of ``energy`` at tt and ``access`` at ss_cold on the schematic.
+
+Trim step that fell with a faster SAE edge
+------------------------------------------
+
+With SAE on four drivers, section L's trim step at 1.8 V and 27 C fell from 2.0 to 2.5 mV to about 2.0 mV with the 0.42/0.8 um fingers, and one amplifier of tt sample 1 (L_T, -14.6 mV untrimmed) ended at code +7 with -4.4 mV, over the 4 mV of the residual row.
+Shorter fingers made it worse (0.42/0.6 um: 1.5 to 1.7 mV in L, -6.2 mV left on L_T), longer ones better, likely because the kit's threshold falls with length (0.603 V at 0.6 um and 0.577 V at 1.0 um, operating point at tt), which counts most where the overdrive is least, at L's input level; R's step held up to 1.0 um and fell at 1.2 um (``trim`` bench, tt, samples 1 and 2, schematic, each length on a scratch copy):
+
+=========== ============ ============ ============ ===================
+Finger      Step in L    Step in C    Step in R    Worst residual, tt
+=========== ============ ============ ============ ===================
+0.42/0.6    1.50-1.66    3.18-3.72    3.33-3.83    6.25 mV (L_T, +7)
+0.42/1.0    1.97-2.17    3.33-3.87    3.50-3.76    2.72 mV (L_T, +7)
+0.42/1.2    2.22-2.50    2.79-3.19    2.47-3.46    1.95 mV (R_T)
+=========== ============ ============ ============ ===================
+
+The fingers are now 0.42/1.0 um, which keep R's range; section L's range stays short of its largest untrimmed offsets, as before (doc/attempts/trim.rst).
+
+Amplifier n-wells too close in the section
+------------------------------------------
+
+The longer fingers widened the amplifier from 14.82 to 15.66 um, and in the section, where the amplifiers sit one a band at a pitch of 15.7 um, their n-wells came 0.74 um apart against the 1.27 um of rule nwell.2a (KLayout and Magic, ``signoff run signoff/section.toml --only drc,lvs``).
+The wells are all on VDD, so layout/section.tcl now joins them across the gaps, and DRC and LVS pass again.

@@ -257,9 +257,11 @@ assembled from its drawn blocks yet) unless the row says otherwise.
        the same code and input flipped when a neighbour's code alone changed, and searched
        candidates came out 14 to 17 mV off zero.
      - The script measures the chosen codes again, all together, and reports that residual at
-       every corner. Proposed for the amplifier: fingers switched on the drain side, so SAE sees
-       the same load at every code.
-     - ``trim`` bench at ss_cold, samples 1 and 2, and single trim cycles of the same deck (design notes, "Amplifiers that shift each other's trim through SAE").
+       every corner. SAE now has four drivers a section, so its edge no longer waits on the
+       fingers' load: at ss_cold every searched pair of candidates lies within one step of zero.
+       The faster edge shortened L's trim step, which 0.42/1.0 um fingers restore (2.0 to
+       2.2 mV in L, worst residual 2.72 mV at tt in two samples).
+     - ``trim`` bench at ss_cold and tt, samples 1 and 2, single trim cycles of the same deck, and the finger lengths 0.6, 1.0 and 1.2 um on scratch copies (design notes, "Amplifiers that shift each other's trim through SAE" and "Trim step that fell with a faster SAE edge").
    * - 30
      - minor
      - The trim session started ngspice without sign-off's start-up file, so it ran in another

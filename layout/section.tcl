@@ -150,6 +150,28 @@ foreach band {B M T} {
         [expr {$centre - [pair_middle precharge] + $precharge_left}]
 }
 
+# the amplifiers' n-wells, all on VDD, joined across the gaps between bands:
+# the band pitch leaves less than the 1.27 um that separate wells need
+proc nwell_rect {cell} {
+    if {![info exists ::nwells($cell)]} {
+        load $cell
+        select top cell
+        set full [box values]
+        select clear
+        box values {*}$full
+        select area nwell
+        set ::nwells($cell) [select bbox]
+        select clear
+        load section
+    }
+    return $::nwells($cell)
+}
+foreach {south north} {ampB ampM ampM ampT} {
+    lassign [map $south [nwell_rect sense_amp]] x1 - x2 low
+    lassign [map $north [nwell_rect sense_amp]] - high
+    if {$high > $low} {rect nwell $x1 $low $x2 $high}
+}
+
 # amplifier nodes, true and complement as mirror images about the band centre.
 # Each leaves the amplifier on metal1, jogs on metal2 to the precharge bitline
 # and runs from its far end down a trunk beside the array to the array port.

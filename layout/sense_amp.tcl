@@ -14,7 +14,7 @@ set tail_w 2.0
 set sign_w 2.0
 set enable_w 0.5
 set unit_w 0.42
-set n_finger_l 0.8
+set n_finger_l 1.0
 set min_l 0.15
 set device_gap 0.3
 set track_pitch 0.46

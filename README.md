@@ -53,11 +53,14 @@ control and word line drivers.
 | sequencer | rtl/sequencer.sv | read, write and trim cycles, thermometer encode and decode, complement-row inversion |
 | cell_array layout | layout/cell_array.tcl | Magic Tcl placing the kit's device generators: cells staggered in two sub-rows a band, switches packed at the sub-bitline ends |
 | precharge layout | layout/precharge.tcl | the same for one precharge and equalizer pair, its two lines mirror images |
+| sense_amp layout | layout/sense_amp.tcl | the latch pairs interdigitated with dummies at their ends, the trim fingers mirrored on the two sides, 15.66 by 34.16 um |
+| section layout | layout/section.tcl | the drawn cell array, three amplifiers and three precharge pairs, their nodes routed as mirror images about each band, every port labelled on metal, 69.6 by 47.9 um |
 
 Ports of the column group, its cycle table and the trim cycle are given in
-benches/logic/README.rst, and the design reasons in doc/. The amplifier is not drawn yet and the
-section is not assembled from its drawn blocks, so every row of signoff/mldram.toml still runs on
-the schematic, with the wire that design/section.spice estimates.
+benches/logic/README.rst, and the design reasons in doc/. The section is drawn and passes DRC and
+LVS, but its extracted sub-bitline is 29.5 to 31 fF against the plan's 20 fF, so every row of
+signoff/mldram.toml still runs on the schematic, with the wire that design/section.spice
+estimates (see signoff/pending).
 
 ## Results
 

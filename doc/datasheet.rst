@@ -6,8 +6,8 @@ charge-sharing scheme. A bank has 16 column groups of 48 columns and 12 data row
 and the macro has eight banks (9216 bits). One row access activates the 48 cells of one bank
 row. This datasheet describes the column group, which is the circuit that is simulated and
 signed off. Every figure below is from ``signoff run signoff/mldram.toml`` on the schematic
-(the section is not assembled from its drawn blocks yet), at the corner named, unless stated
-otherwise.
+(the drawn section's sub-bitline is over the plan's budget, so that configuration still
+simulates the schematic), at the corner named, unless stated otherwise.
 
 Operating conditions
 --------------------
@@ -150,10 +150,10 @@ Worst values over the corners and samples named; ``signoff run`` on the schemati
      - 0.31
      - tt
      - 
-   * - Transfer ratio of three drawn sub-bitlines (extracted array and precharge, amplifier schematic)
-     - 0.318
+   * - Transfer ratio of a sub-bitline of the extracted section, without the word line's kick
+     - 0.221 (0.245 tt, 0.272 ss_cold)
      - ff_hot (cap low), ``signoff/section.toml``
-     - 
+     - 0.29 (plan)
    * - Restored level error, worst level
      - 55 mV (level 3)
      - tt
@@ -199,11 +199,20 @@ Figures
 Area
 ----
 
-The section is not assembled yet. Its drawn cell array is 29.3 by 47.4 um (1389.5 um2 for 12
-data cells, which hold 24 bits, and 6 dummy cells: 58 um2 a bit) and a precharge pair 2.10 by
-4.52 um (``signoff/section.toml``); the amplifiers and the section's wiring come on top. The
-chip's SRAM macros take 23.3 um2 a bit (1 kbyte) and 17.4 um2 a bit (2 kbyte), so the array alone
-is already 2.5 to 3.3 times larger a bit.
+The drawn section is 69.6 by 47.9 um (3333.8 um2, ``signoff run signoff/section.toml``): its cell
+array is 29.3 by 47.4 um (1389.5 um2 for 12 data cells, which hold 24 bits, and 6 dummy cells),
+each amplifier 15.66 by 34.16 um (534.95 um2) and each precharge pair 2.10 by 4.52 um. That is
+139 um2 a bit for the section's 24 data bits, 58 of them in the array. A bank of 16 column groups
+has 48 sections, so the macro's estimate from the drawn sections alone, before the word line and
+control drivers and the sequencer, is 139 um2 a bit: 6.0 times the chip's 1 kbyte SRAM macro
+(23.3 um2 a bit) and 8.0 times its 2 kbyte macro (17.4 um2 a bit).
+
+.. figure:: plots/section.png
+
+   Drawn section: the three amplifiers on the left, one a band, turned a quarter so that their
+   inputs face east; the precharge pairs and the node trunks in the middle; the cell array on
+   the right (build/layout/section/section.gds from ``make layout``, drawn by
+   ``tools/layout_plot.py``).
 
 .. figure:: plots/cell_array.png
 

@@ -278,9 +278,28 @@ Finger      Step in L    Step in C    Step in R    Worst residual, tt
 =========== ============ ============ ============ ===================
 
 The fingers are now 0.42/1.0 um, which keep R's range; section L's range stays short of its largest untrimmed offsets, as before (doc/attempts/trim.rst).
+The table was taken at the simulator's default tolerance (see "Trim decisions that moved with the simulator's tolerance" below); at 1e-4 the chosen fingers gave 1.83 to 2.23 mV in L and a worst residual of 2.92 mV on the same samples.
 
 Amplifier n-wells too close in the section
 ------------------------------------------
 
 The longer fingers widened the amplifier from 14.82 to 15.66 um, and in the section, where the amplifiers sit one a band at a pitch of 15.7 um, their n-wells came 0.74 um apart against the 1.27 um of rule nwell.2a (KLayout and Magic, ``signoff run signoff/section.toml --only drc,lvs``).
 The wells are all on VDD, so layout/section.tcl now joins them across the gaps, and DRC and LVS pass again.
+
+Trim decisions that moved with the simulator's tolerance
+--------------------------------------------------------
+
+At the simulator's default relative tolerance (1e-3) the latch decisions of section R near their offsets moved with the time step.
+With the codes at zero (tt, sample 1, the trim script's untrimmed measurement, single runs on one deck), R_T, R_M and R_B measured 3.67, 13.80 and 5.14 mV at 1e-3, 9.50, 6.59 and 8.04 mV at 3e-4, and 8.06 to 8.10 mV at both 1e-4 and 3e-5; at the last two settings all nine amplifiers agree within 0.05 mV, while at 1e-3 sections L and C were off by up to 1.6 mV.
+Every trim figure before this change was taken at 1e-3, so the offsets of earlier CI runs carry errors of that size.
+The trim deck now runs at 1e-4, and its figures are those of a converged solution.
+
+Probe slots in the trim cycle
+-----------------------------
+
+Each probe of the trim script was a whole trim cycle of 75 ns, of which the first 60 ns (generate, share, equalize and isolate) do not depend on the probe, and a sample took about 26 cycles.
+One cycle a supply and temperature now serves all probes: after the cycle's own firing, SAE fires again every 16.5 ns, and before each firing every node on the amplifiers' side of Isolate (the two inputs, both tails, the PMOS source, the finger and sign nodes and the output stage's inner nodes, 15 an amplifier) is held for 1.8 ns through a 0.1 ohm switch at the value it had 0.1 ns before the cycle's own step, then released.
+Held so, a slot repeats the cycle's own state: at 1e-4, slots with codes changed in between gave the nine decisions of fresh cycles at zero input and at a step of 1.7 to 3.9 mV, with input differences within 0.05 mV; with the finger and sign nodes left free, five of nine decisions at zero input and two at the step differed (tt, sample 1, single runs of the script's cycle).
+At 1e-3 the slots differed from a fresh cycle by up to 1.3 mV, one more reason for the tighter tolerance.
+The trim bench took 153 s of processor time a sample at tt, against 320 s for whole cycles at 1e-3 (two samples each, run two at a time).
+A measure named like a node took that node's later points in a resumed run, so the script's measures are named apart from the nodes.

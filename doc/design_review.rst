@@ -276,3 +276,15 @@ assembled from its drawn blocks yet) unless the row says otherwise.
      - The offset is taken from a straight line through every probe, with checks on its slope
        and on each reading's distance from it (tests/trim/run.tcl).
      - ``trim`` bench at ff_hot, samples 1 and 2: both measured (single run).
+   * - 32
+     - serious
+     - The trim script's latch decisions moved with the simulator's tolerance: at the default
+       1e-3 section R's untrimmed offsets were up to 5.7 mV from the converged ones, and every
+       earlier trim figure was taken there.
+     - The trim deck runs at 1e-4, where the offsets agree with those at 3e-5 within 0.05 mV,
+       and its probes take restored slots of one trim cycle, which keeps the cost below that of
+       whole cycles at 1e-3.
+     - The script's untrimmed measurement on one deck at 1e-3, 3e-4, 1e-4 and 3e-5 (tt,
+       sample 1); slots against fresh cycles (design notes, "Trim decisions that moved with the
+       simulator's tolerance" and "Probe slots in the trim cycle"); ``trim`` bench at tt and
+       ss_cold, samples 1 and 2.

@@ -15,7 +15,20 @@ namespace eval trim {
 
     # bench-only input step: applied after isolate, read just before SAE
     variable step_at_ns 1.5
-    variable edge_ns 0.1
+
+    # probe slots, as in the deck: SAE fires again every slot_ns, and before each firing every node
+    # on the amplifiers' side of Isolate is held at its value restore_ns before the step, taken from
+    # the cycle's own firing; one cycle at a supply and temperature serves at most max_slots further
+    # probes, whatever their codes. Every inner node is held, the fingers' too: without them a
+    # slot's decisions differed from a fresh cycle's
+    variable slot_ns 16.5
+    variable restore_ns 0.1
+    variable max_slots 40
+    variable amplifier_nodes {st sc sp ft0 ft1 ft2 fc0 fc1 fc2 zt zc qm bm}
+    # the latches' decisions move with the time step's tolerance: at the simulator's default of 1e-3
+    # section R's untrimmed offsets came out up to 5.7 mV from those at 1e-4 and 3e-5, which agree
+    # within 0.05 mV
+    variable reltol 1e-4
 
     # measured input difference per volt of step amplitude (tt), and the bisection spans in mV;
     # each span is a half width: a candidate code is resolved to about 0.5 mV, the chosen codes'
@@ -300,14 +313,51 @@ proc trim::node_names {name} {
     list "$prefix.a${column}0" "$prefix.a${column}1"
 }
 
-proc trim::step_points {amplitude} {
+# every node on an amplifier's side of Isolate: its two inputs and the latch's inner nodes
+proc trim::restore_nodes {} {
+    variable amplifiers
+    variable amplifier_nodes
+    set nodes {}
+    foreach name $amplifiers {
+        lassign [split $name _] section column
+        set prefix "xcolumn.x[string tolower $section].xsection"
+        lappend nodes {*}[node_names $name]
+        foreach node $amplifier_nodes {
+            lappend nodes "$prefix.xsa[string tolower $column].$node"
+        }
+    }
+    return $nodes
+}
+
+# a held source and a 0.1 ohm switch for each node, closed while the deck's restore wave is high;
+# open, the switch's 1e15 ohm is below the simulator's own minimum conductance
+proc trim::restore_elements {nodes} {
+    set text "* written by tools/trim.tcl: the probe slots' restore of the amplifier side\n"
+    append text ".model hold_switch sw vt=0.5 vh=0.2 ron=0.1 roff=1e15\n"
+    set index 0
+    foreach node $nodes {
+        append text "v_hold$index hold$index 0 0\n"
+        append text "s_hold$index $node hold$index restore 0 hold_switch\n"
+        incr index
+    }
+    return $text
+}
+
+# times in ns of a probe in slot k (0 is the cycle's own firing): restore point, input difference, Q
+proc trim::slot_times {slot} {
     variable start_ns
     variable step_ns
     variable isolate_step
+    variable sense_step
+    variable read_step
     variable step_at_ns
-    variable edge_ns
-    set on [expr {$start_ns + $isolate_step * $step_ns + $step_at_ns}]
-    list 0 0 ${on}n 0 [expr {$on + $edge_ns}]n $amplitude
+    variable restore_ns
+    variable slot_ns
+    set shift [expr {$slot * $slot_ns}]
+    set restore [expr {$start_ns + $isolate_step * $step_ns + $step_at_ns - $restore_ns}]
+    set before [expr {$start_ns + $sense_step * $step_ns - 0.05 + $shift}]
+    set read [expr {$start_ns + ($read_step + 1) * $step_ns - 0.5 + $shift}]
+    list $restore $before $read
 }
 
 proc trim::defined_subckts {file} {
@@ -336,11 +386,17 @@ proc trim::write_deck {path header netlist root} {
         }
         if {$missing} { append deck ".include $file\n" }
     }
-    append deck ".option klu bypass=1\n"
+    variable reltol
+    append deck ".option klu bypass=1 reltol=$reltol\n"
     append deck ".include [file join $root benches include trim_cycle.spice]\n"
+    set restore [file join [file dirname $path] restore.spice]
+    append deck ".include $restore\n"
     append deck ".end\n"
     set handle [open $path w]
     puts -nonewline $handle $deck
+    close $handle
+    set handle [open $restore w]
+    puts -nonewline $handle [restore_elements [restore_nodes]]
     close $handle
 }
 
@@ -386,55 +442,102 @@ proc trim::close_session {} {
     close $session_log
 }
 
-# one trim cycle with the given codes and step amplitudes; returns decisions and input differences
-proc trim::cycle {supply temperature vpp codes amplitudes} {
-    variable amplifiers
-    variable start_ns
-    variable step_ns
-    variable sense_step
-    variable read_step
-
-    # sources are altered in place: a reset would reload the models, which costs more than a transient
-    set commands {}
-    foreach {source value} [list v_vdd $supply v_vblp [expr {$supply / 2.0}] v_vpp $vpp] {
-        lappend commands "alter $source dc = $value"
+# ngspice output of a transient that may stop at a probe's breakpoint: a pause is not an error.
+# A pause reports the breakpoint's condition, a "doAnalyses:" line whose reason may be stale
+# (a pause at ss_cold read "Too many iterations without convergence", and resuming went on
+# normally) and "simulation interrupted"; a failed run reads "simulation(s) aborted"
+proc trim::check_run {lines} {
+    set paused [expr {[lsearch -regexp $lines {condition met: stop}] >= 0}]
+    foreach line $lines {
+        if {[regexp {condition met: stop} $line]} continue
+        if {$paused && [regexp {^\s*doAnalyses: |^\s*(tran )?simulation interrupted\s*$} $line]} continue
+        if {[regexp {^\s*Error|simulation\(s\) aborted|failed!|doAnalyses: |No circuit loaded|interrupted|Timestep too small} $line]} {
+            error "ngspice: [string trim $line]"
+        }
     }
+    return $paused
+}
+
+# the transient in progress: its supply and temperature, and the slot of its last probe
+namespace eval trim { variable run {} }
+
+# the trim pins' sources for a set of codes
+proc trim::code_commands {codes supply} {
+    variable amplifiers
+    set commands {}
     foreach name $amplifiers {
         set lower [string tolower $name]
         foreach bit {3 2 1 0} value [code_bits [dict get $codes $name]] {
             lappend commands "alter v_trim_$lower$bit dc = [expr {$value * $supply}]"
         }
-        set amplitude [dict get $amplitudes $name]
-        lappend commands "alter @v_stepp_$lower\[pwl\] = \[ [join [step_points $amplitude] { }] \]"
-        lappend commands "alter @v_stepn_$lower\[pwl\] = \[ [join [step_points [expr {-$amplitude}]] { }] \]"
     }
-    lappend commands "option temp=$temperature"
+    return $commands
+}
 
-    set saves {}
-    foreach name $amplifiers {
-        set lower [string tolower $name]
-        lappend saves "v(q_$lower)" {*}[lmap node [node_names $name] {format v(%s) $node}]
-    }
-    lappend commands "save [join $saves { }]"
-    set stop [expr {$start_ns + ($read_step + 1) * $step_ns - 0.4}]
-    set read [expr {$stop - 0.1}]
-    set before [expr {$start_ns + $sense_step * $step_ns - 0.05}]
+# one probe with the given codes and step amplitudes; returns decisions and input differences.
+# The first probe at a supply and temperature is the trim cycle's own firing; the next ones take
+# the following slots of the same transient, which restore the amplifier side to the cycle's state.
+# New codes are set while SAE is still high, before the restore
+proc trim::cycle {supply temperature vpp codes amplitudes} {
+    variable amplifiers
+    variable run
+    variable max_slots
     variable tran_step
-    lappend commands "tran $tran_step ${stop}n"
 
+    set key [list $supply $temperature $vpp]
+    set commands {}
+    foreach name $amplifiers {
+        lappend commands "alter v_amp_[string tolower $name] dc = [dict get $amplitudes $name]"
+    }
+    if {$run ne "" && [dict get $run key] eq $key && [dict get $run slot] < $max_slots} {
+        set slot [expr {[dict get $run slot] + 1}]
+        lassign [slot_times $slot] - - read
+        lappend commands {*}[code_commands $codes $supply]
+        lappend commands "delete all" "stop when time > [expr {$read + 0.1}]n" "resume"
+    } else {
+        set slot 0
+        # sources are altered in place: a reset would reload the models, which costs more than a transient
+        foreach {source value} [list v_vdd $supply v_vblp [expr {$supply / 2.0}] v_vpp $vpp] {
+            lappend commands "alter $source dc = $value"
+        }
+        lappend commands {*}[code_commands $codes $supply]
+        lappend commands "option temp=$temperature"
+        set saves [lmap node [restore_nodes] {format v(%s) $node}]
+        foreach name $amplifiers { lappend saves "v(q_[string tolower $name])" }
+        lappend commands "delete all" "destroy all" "save [join $saves { }]"
+        lassign [slot_times 0] - - read
+        lassign [slot_times $max_slots] - - last
+        lappend commands "stop when time > [expr {$read + 0.1}]n" "tran $tran_step [expr {$last + 0.1}]n"
+    }
+    check_run [send [join $commands \n]]
+    dict set run key $key
+    dict set run slot $slot
+
+    lassign [slot_times $slot] restore before read
+    set commands {}
     set wanted {}
     foreach name $amplifiers {
         set lower [string tolower $name]
         lassign [node_names $name] true complement
-        lappend commands "meas tran q_$lower find v(q_$lower) at=${read}n"
-        lappend commands "meas tran t_$lower find v($true) at=${before}n"
-        lappend commands "meas tran c_$lower find v($complement) at=${before}n"
+        # a measure named like a node would take that node's later points in a resumed run
+        lappend commands "meas tran mq_$lower find v(q_$lower) at=${read}n"
+        lappend commands "meas tran mt_$lower find v($true) at=${before}n"
+        lappend commands "meas tran mc_$lower find v($complement) at=${before}n"
         foreach kind {q t c} {
-            lappend commands "echo @r ${kind}_$lower \$&${kind}_$lower"
+            lappend commands "echo @r ${kind}_$lower \$&m${kind}_$lower"
             lappend wanted ${kind}_$lower
         }
     }
-    lappend commands "destroy all"
+    # the cycle's own firing gives the values that every later slot restores
+    if {$slot == 0} {
+        set index 0
+        foreach node [restore_nodes] {
+            lappend commands "meas tran mh$index find v($node) at=${restore}n" \
+                "alter v_hold$index dc = \$&mh$index" "echo @r h$index \$&mh$index"
+            lappend wanted h$index
+            incr index
+        }
+    }
 
     set values [parse_results [send [join $commands \n]] $wanted]
     set decisions [dict create]

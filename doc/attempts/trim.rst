@@ -23,3 +23,12 @@ Attempt 3: the design as it stands
 
 The amplifier keeps its NMOS-only trim, whose residual at tt meets the row (``offset_trimmed``), with L's range short of the largest untrimmed offsets.
 A trim that reaches 40 mV in every section with steps of at most 7 mV needs the PMOS set of attempt 2 with magnitude switches sized for the full code, and then a new drawn amplifier; the compact layout drawn for attempt 2 (21.7 by 41.1 um, 5.1 fF on each input) is not committed, because it no longer matches the schematic.
+
+Attempt 4: a stiffer SAE edge and longer fingers
+------------------------------------------------
+
+SAE was put on four drivers a section, against three, so that one amplifier's decision no longer moves with its neighbours' codes (design notes, "Amplifiers that shift each other's trim through SAE").
+The faster edge shortened section L's step to about 2.0 mV with the 0.42/0.8 um fingers, and tt sample 1's L_T (-14.6 mV untrimmed) kept -4.4 mV at code +7.
+The finger length was then swept on scratch copies (``trim`` bench, tt, samples 1 and 2, schematic): 0.42/0.6 um gave 1.50 to 1.66 mV in L and a worst residual of 6.25 mV; 0.42/1.0 um 1.97 to 2.17 mV in L, 3.50 to 3.76 mV in R and 2.72 mV; 0.42/1.2 um 2.22 to 2.50 mV in L but 2.47 to 3.46 mV in R, with R_B of sample 2 at the end of its range.
+The design keeps 0.42/1.0 um. L's range, 7 steps of about 2 mV, still falls short of the largest untrimmed offsets; at ss_cold the same two samples left 10.9 mV at 1.62 V and -40 C with the codes found at 1.8 V and 27 C (``trim`` bench, ss_cold, samples 1 and 2).
+These figures were taken at the simulator's default tolerance of 1e-3, before the trim deck moved to 1e-4 (design notes, "Trim decisions that moved with the simulator's tolerance"); at 1e-4 the same two samples of the 0.42/1.0 um design gave steps of 1.83 to 2.23 mV in L, 3.33 to 3.34 mV in C and 3.65 to 3.67 mV in R, and a worst residual of 2.92 mV (``trim`` bench, tt, samples 1 and 2, schematic).

@@ -239,8 +239,31 @@ check_error "parse nan" {trim::parse_results {{@r q_l_t nan}} {q_l_t}} "garbled*
 check_error "parse error line" {trim::parse_results {{Error: no such vector as v(q_l_t).} {@r q_l_t 1.79}} {q_l_t}} "ngspice*"
 check_error "parse failed measure" {trim::parse_results {{ meas tran q_l_t find v(q_l_t) at=74.1n failed!} {@r q_l_t 1.79}} {q_l_t}} "ngspice*"
 
-# input step 1.5 ns after Isolate
-check "input step after isolate" {trim::step_points -0.05} {0 0 61.5n 0 61.6n -0.05}
+# probe slots: restore point 0.1 ns before the step, difference 0.05 ns before SAE, Q 0.5 ns before SAE falls
+check "slot 0 times" {trim::slot_times 0} {61.4 64.95 74.5}
+check "slot 2 times" {trim::slot_times 2} {61.4 97.95 107.5}
+check "restored nodes" {llength [trim::restore_nodes]} 135
+check "first restored nodes" {lrange [trim::restore_nodes] 0 2} \
+    {xcolumn.xl.xsection.at0 xcolumn.xl.xsection.at1 xcolumn.xl.xsection.xsat.st}
+check "last restored node" {lindex [trim::restore_nodes] end} xcolumn.xr.xsection.xsab.bm
+check "restore elements" {lrange [split [trim::restore_elements {n1 n2}] \n] 2 5} \
+    {{v_hold0 hold0 0 0} {s_hold0 n1 hold0 restore 0 hold_switch} {v_hold1 hold1 0 0} {s_hold1 n2 hold1 restore 0 hold_switch}}
+
+# trim pins of a set of codes, sign bit first, at the supply
+check "code commands" {lrange [trim::code_commands {L_T -3 L_M 0 L_B 0 C_T 0 C_M 0 C_B 0 R_T 0 R_M 0 R_B 4} 1.8] 0 3} \
+    {{alter v_trim_l_t3 dc = 1.8} {alter v_trim_l_t2 dc = 0.0} {alter v_trim_l_t1 dc = 1.8} {alter v_trim_l_t0 dc = 1.8}}
+check "code commands last amplifier" {lrange [trim::code_commands {L_T -3 L_M 0 L_B 0 C_T 0 C_M 0 C_B 0 R_T 0 R_M 0 R_B 4} 1.62] end-3 end} \
+    {{alter v_trim_r_b3 dc = 0.0} {alter v_trim_r_b2 dc = 1.62} {alter v_trim_r_b1 dc = 0.0} {alter v_trim_r_b0 dc = 0.0}}
+check_error "code commands missing amplifier" {trim::code_commands {L_T 1} 1.8} "*L_M*"
+
+# a transient that stops at a probe's breakpoint, and one that fails
+check "run paused" {trim::check_run {{145: condition met: stop  when time > 7.46e-08} {doAnalyses: pause requested} {tran simulation interrupted}}} 1
+check "run paused, stale reason" {trim::check_run {{145: condition met: stop  when time > 7.46e-08} {doAnalyses: Too many iterations without convergence} {} {tran simulation interrupted}}} 1
+check "run ended" {trim::check_run {{No. of Data Rows : 40}}} 0
+check_error "run aborted" {trim::check_run {{doAnalyses: TRAN:  Timestep too small; time = 6e-08} {tran simulation(s) aborted}}} "ngspice*"
+check_error "run aborted at a pause" {trim::check_run {{145: condition met: stop  when time > 7.46e-08} {doAnalyses: Too many iterations without convergence} {tran simulation(s) aborted}}} "ngspice*"
+check_error "interrupted without a pause" {trim::check_run {{doAnalyses: Too many iterations without convergence} {tran simulation interrupted}}} "ngspice*"
+check_error "run error" {trim::check_run {{145: condition met: stop  when time > 7.46e-08} {doAnalyses: pause requested} {Error: no such vector}}} "ngspice*"
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

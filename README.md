@@ -111,9 +111,9 @@ fixed-seed mismatch samples that the rows ask for. Only a run whose last line re
 SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet are listed with
 their reasons in signoff/pending, which CI prints; while that list is not empty the verdict is
 SIGNOFF OPEN at best. signoff/section.toml (kind analog, corners tt, ss_cold and ff_hot, not
-locked) judges the drawn blocks: DRC in the kit's KLayout deck and Magic's rules, LVS with Magic
-and netgen, their extraction, a planted layout fault, and one row, the transfer ratio of three
-drawn sub-bitlines. signoff/extra/crossed.toml adds the crossed corners to the project's benches
+locked) judges the drawn section and its blocks: DRC in the kit's KLayout deck and Magic's
+rules, LVS with Magic and netgen, their extraction, two planted layout faults, and one row, the
+transfer ratio of a sub-bitline of the extracted section. signoff/extra/crossed.toml adds the crossed corners to the project's benches
 for `make crossed`; CI does not run it.
 
 ## Use

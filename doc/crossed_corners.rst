@@ -24,18 +24,18 @@ Every figure is from the run named in the first column at the crossing named, ag
 ===================== ===================== ========================================================== ======
 Bench                 Crossing              Figure                                                     Result
 ===================== ===================== ========================================================== ======
-access                ss_cold_high_vdd      20.7 ns, read right                                        met   
-access                ss_hot_low_vdd        20.9 ns, read right                                        met   
-access                ff_hot_low_vdd        21.3 ns, read right                                        met   
-access                ff_cold_high_vdd      20.5 ns, read right                                        met   
-access                ff_hot_passives_high  20.2 ns, read right                                        met   
-access                ss_cold_passives_low  22.7 ns, read right                                        met   
-trim                  ss_cold_high_vdd      residual 1.18 mV, LSB 1.72/3.06/3.63 mV in L/C/R           met   
-trim                  ss_hot_low_vdd        residual 0.93 mV, LSB 1.72/3.06/3.63 mV in L/C/R           met   
-trim                  ff_hot_low_vdd        residual 0.76 mV, LSB 2.31/3.62/3.84 mV in L/C/R           met   
-trim                  ff_cold_high_vdd      residual 1.07 mV, LSB 2.31/3.62/3.84 mV in L/C/R           met   
-trim                  ff_hot_passives_high  residual 0.72 mV, LSB 2.19/3.87/4.27 mV in L/C/R           met   
-trim                  ss_cold_passives_low  residual 1.30 mV, LSB 1.83/2.71/2.99 mV in L/C/R           met   
+access                ss_cold_high_vdd      21.3 ns, read right                                        met   
+access                ss_hot_low_vdd        21.3 ns, read right                                        met   
+access                ff_hot_low_vdd        21.4 ns, read right                                        met   
+access                ff_cold_high_vdd      20.8 ns, read right                                        met   
+access                ff_hot_passives_high  21.1 ns, read right                                        met   
+access                ss_cold_passives_low  23.1 ns, read right                                        met   
+trim                  ss_cold_high_vdd      residual 0.22 mV, LSB 1.49/2.46/2.31 mV in L/C/R           met   
+trim                  ss_hot_low_vdd        residual 0.22 mV, LSB 1.49/2.46/2.31 mV in L/C/R           met   
+trim                  ff_hot_low_vdd        residual 0.69 mV, LSB 2.00/2.51/2.90 mV in L/C/R           met   
+trim                  ff_cold_high_vdd      residual 0.23 mV, LSB 2.00/2.51/2.90 mV in L/C/R           met   
+trim                  ff_hot_passives_high  residual 0.70 mV, LSB 1.50/2.53/2.90 mV in L/C/R           met   
+trim                  ss_cold_passives_low  residual 0.71 mV, LSB 1.50/2.31/2.35 mV in L/C/R           met   
 droop                 ss_cold_high_vdd      0.0 mV in 50 us, 0.0 mV in 200 us                          met   
 droop                 ss_hot_low_vdd        6.2 mV in 50 us, 24.9 mV in 200 us                         met   
 droop                 ff_hot_low_vdd        36.9 mV in 50 us, 146.0 mV in 200 us                       met   
@@ -60,6 +60,8 @@ Nothing failed at any crossing. The trim residuals are of the nominal amplifiers
 at the crossing's own supply and temperature after a search at 1.8 V and 27 C on its process; the
 4 mV limit is the specification's at tt only and is shown for scale. The droop stretch row (200
 us) is missed at the two hot fast crossings, 146.0 and 135.1 mV, as it is at ff_hot. The runs were
-made on the design of commit 9eb04a7 (``tools/crossed_corners.sh``; the trim runs one crossing at
-a time in parallel with ``signoff sim signoff/extra/crossed.toml trim --corner NAME --samples 0``).
+made by ``make crossed`` on a copy of commit 4a903cc (SAE on four drivers a section, 0.42/1.0 um
+tail fingers, the trim probes in restored slots at a tolerance of 1e-4); the droop and driver
+figures are those of the run on commit 9eb04a7, which those changes do not touch, and came out
+the same.
 The column group's long benches (function, signal) were not run at the crossings.

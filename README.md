@@ -84,12 +84,15 @@ specification's limits are those of signoff/mldram.limits.toml.
 | logic_reset | 0 | 0 | reset (Icarus) | met |
 | model_signal, logic_bench, flow rows, section_area | | not built | | pending |
 
-signoff/section.toml passes on the drawn cell array and precharge pair (DRC, LVS, extraction,
-its planted layout fault, and a transfer ratio of 0.318 at ff_hot, 0.340 at tt and 0.364 at
-ss_cold for three drawn sub-bitlines with the amplifier's schematic). The drawn cell array
-carries 6.5 to 8.8 fF of wire a sub-bitline against the 4 fF that the schematic's estimate
-allows, and with the drawn values in the estimate the function pattern misread one level at
-ss_cold, so the layout must still come down to the budget.
+signoff/section.toml judges the drawn section (69.6 by 47.9 um, 3333.8 um2, 139 um2 a bit):
+DRC, LVS and extraction pass for the section and its three blocks, and both planted layout faults
+are caught. Its row, the transfer ratio of a sub-bitline of the extracted section without the word
+line's kick, is 0.221 at ff_hot, 0.245 at tt and 0.272 at ss_cold against the plan's 0.29, and
+stays pending: the drawn sub-bitline is 29.5 to 31 fF against the plan's 20 fF. With the section
+extracted in place of its schematic (single runs of `signoff sim` without mismatch), the function
+pattern read 72 of 72 at tt, ff_hot and sf_hot but 65 at ss_cold and 70 at fs_cold, the signal
+row gave 45.9 mV at tt and 35.7 mV at ss_cold, and access 24.0 ns at ss_cold, so
+signoff/mldram.toml keeps the schematic until the sub-bitline comes down to its budget.
 
 Project rows hold the word line driver at its weakest case (fs, VDD 1.62 V, VPP 3.6 V, -40 C
 and 85 C: rise 0.74 ns, fall 1.25 ns against 2 ns, full VPP, no static current) and the switch

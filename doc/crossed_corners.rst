@@ -62,6 +62,5 @@ at the crossing's own supply and temperature after a search at 1.8 V and 27 C on
 us) is missed at the two hot fast crossings, 146.0 and 135.1 mV, as it is at ff_hot. The runs were
 made by ``make crossed`` on a copy of commit 4a903cc (SAE on four drivers a section, 0.42/1.0 um
 tail fingers, the trim probes in restored slots at a tolerance of 1e-4); the droop and driver
-figures are those of the run on commit 9eb04a7, which those changes do not touch, and came out
-the same.
+figures came out as in the run on commit 9eb04a7, which those changes do not touch.
 The column group's long benches (function, signal) were not run at the crossings.

@@ -31,24 +31,25 @@ xmc0 fc0 TRIM0 zc VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 xmc1 fc1 TRIM1 zc VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmc2 fc2 TRIM2 zc VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
-* tail fingers, one instance each: a unit of 0.42/1.0 against the 4/0.15 tail is about 2 mV at section L
-* and 3.5 mV at R with SAE on its four-driver edge (tt); the kit's threshold falls with length (0.603 V
-* at 0.6 um, 0.577 V at 1.0 um, tt), which counts most at L's low input level: 0.42/0.6 gave 1.5 to
-* 1.7 mV in L, 0.42/0.8 about 2.0, and 0.42/1.2 2.2 to 2.5 in L but only 2.5 in R
-xft0a st SAE ft0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xft1a st SAE ft1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xft1b st SAE ft1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xft2a st SAE ft2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xft2b st SAE ft2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xft2c st SAE ft2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xft2d st SAE ft2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xfc0a sc SAE fc0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xfc1a sc SAE fc1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xfc1b sc SAE fc1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xfc2a sc SAE fc2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xfc2b sc SAE fc2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xfc2c sc SAE fc2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xfc2d sc SAE fc2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* tail fingers, one instance each: a unit of 0.64/1.0 against the 4/0.15 tail is 2.3 to 2.7 mV at
+* section L and 4.5 to 5.3 mV at R with SAE on its four-driver edge (tt, converged trim), so L's
+* seven steps reach the 17.6 mV of the largest untrimmed offset at tt (0.42 wide kept 6.9 mV of
+* it at code -7, 0.55 kept 4.3 mV); the length holds the threshold low for L's small overdrive
+* (0.603 V at 0.6 um, 0.577 V at 1.0 um, tt)
+xft0a st SAE ft0 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=1.0 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xft1a st SAE ft1 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=1.0 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xft1b st SAE ft1 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=1.0 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xft2a st SAE ft2 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=1.0 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xft2b st SAE ft2 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=1.0 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xft2c st SAE ft2 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=1.0 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xft2d st SAE ft2 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=1.0 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xfc0a sc SAE fc0 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=1.0 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xfc1a sc SAE fc1 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=1.0 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xfc1b sc SAE fc1 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=1.0 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xfc2a sc SAE fc2 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=1.0 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xfc2b sc SAE fc2 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=1.0 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xfc2c sc SAE fc2 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=1.0 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xfc2d sc SAE fc2 VSS sky130_fd_pr__nfet_01v8 w=0.64 l=1.0 ad=0.186 as=0.186 pd=1.86 ps=1.86
 
 * write port: minimum nfets, about four times the restoring pmos, so a resolved latch flips
 xwt BLT WE D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

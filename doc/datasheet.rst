@@ -199,12 +199,12 @@ Figures
 Area
 ----
 
-The drawn section is 69.6 by 47.9 um (3333.8 um2, ``signoff run signoff/section.toml``): its cell
+The drawn section is 70.0 by 47.9 um (3354.9 um2, ``signoff run signoff/section.toml``): its cell
 array is 29.3 by 47.4 um (1389.5 um2 for 12 data cells, which hold 24 bits, and 6 dummy cells),
-each amplifier 15.66 by 34.16 um (534.95 um2) and each precharge pair 2.10 by 4.52 um. That is
-139 um2 a bit for the section's 24 data bits, 58 of them in the array. A bank of 16 column groups
+each amplifier 15.66 by 34.6 um (541.8 um2) and each precharge pair 2.10 by 4.52 um. That is
+140 um2 a bit for the section's 24 data bits, 58 of them in the array. A bank of 16 column groups
 has 48 sections, so the macro's estimate from the drawn sections alone, before the word line and
-control drivers and the sequencer, is 139 um2 a bit: 6.0 times the chip's 1 kbyte SRAM macro
+control drivers and the sequencer, is 140 um2 a bit: 6.0 times the chip's 1 kbyte SRAM macro
 (23.3 um2 a bit) and 8.0 times its 2 kbyte macro (17.4 um2 a bit).
 
 .. figure:: plots/section.png

@@ -303,3 +303,10 @@ Held so, a slot repeats the cycle's own state: at 1e-4, slots with codes changed
 At 1e-3 the slots differed from a fresh cycle by up to 1.3 mV, one more reason for the tighter tolerance.
 The trim bench took 153 s of processor time a sample at tt, against 320 s for whole cycles at 1e-3 (two samples each, run two at a time).
 A measure named like a node took that node's later points in a resumed run, so the script's measures are named apart from the nodes.
+
+Trim range of section L on converged figures
+--------------------------------------------
+
+Once the trim deck ran at a tolerance where its decisions converge, tt sample 5's L_B measured 17.65 mV untrimmed and kept 6.92 mV at the end of its range, so the residual row, met in every earlier run at 1e-3, was missed (CI run of commit f166f50, ``trim`` bench, tt, schematic).
+The fingers are now 0.64/1.0 um, which widen every step by about half: 2.3 to 2.7 mV in L and 4.5 to 5.3 mV in R, and a worst residual of 2.79 mV over the five tt samples (doc/attempts/trim.rst, attempt 5).
+The amplifier grew from 34.16 to 34.6 um and the section to 70.0 by 47.9 um; DRC and LVS pass, and the energy row reads 4.97 pJ at tt and access 22.0 ns at ss_cold (single runs, schematic).

@@ -288,3 +288,10 @@ assembled from its drawn blocks yet) unless the row says otherwise.
        sample 1); slots against fresh cycles (design notes, "Trim decisions that moved with the
        simulator's tolerance" and "Probe slots in the trim cycle"); ``trim`` bench at tt and
        ss_cold, samples 1 and 2.
+   * - 33
+     - serious
+     - With converged trim figures, section L's range fell short of tt sample 5's 17.65 mV
+       offset, and the residual row was missed at 6.92 mV.
+     - Tail fingers 0.64/1.0 um, which give L seven steps of 2.3 to 2.7 mV.
+     - ``trim`` bench at tt, five samples, on the changed design (worst residual 2.79 mV before
+       the final CI run; design notes, "Trim range of section L on converged figures").

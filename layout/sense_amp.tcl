@@ -14,6 +14,7 @@ set tail_w 2.0
 set sign_w 2.0
 set enable_w 0.5
 set unit_w 0.42
+set finger_w 0.64
 set n_finger_l 1.0
 set min_l 0.15
 set device_gap 0.3
@@ -89,10 +90,10 @@ proc trim_fingers {kind l gate true_side comp_side chains} {
             }]
         }
         if {$taps} {tap $row $kind $rail}
-        dummy $row $kind $::unit_w $l $rail
-        device $row [lindex $true_side 0]_fingers$index $kind $::unit_w $l $gate {*}$chain(true_side)
-        device $row [lindex $comp_side 0]_fingers$index $kind $::unit_w $l $gate {*}[lreverse $chain(comp_side)]
-        dummy $row $kind $::unit_w $l $rail
+        dummy $row $kind $::finger_w $l $rail
+        device $row [lindex $true_side 0]_fingers$index $kind $::finger_w $l $gate {*}$chain(true_side)
+        device $row [lindex $comp_side 0]_fingers$index $kind $::finger_w $l $gate {*}[lreverse $chain(comp_side)]
+        dummy $row $kind $::finger_w $l $rail
         if {$taps} {tap $row $kind $rail}
         incr index
     }

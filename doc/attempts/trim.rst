@@ -32,3 +32,10 @@ The faster edge shortened section L's step to about 2.0 mV with the 0.42/0.8 um 
 The finger length was then swept on scratch copies (``trim`` bench, tt, samples 1 and 2, schematic): 0.42/0.6 um gave 1.50 to 1.66 mV in L and a worst residual of 6.25 mV; 0.42/1.0 um 1.97 to 2.17 mV in L, 3.50 to 3.76 mV in R and 2.72 mV; 0.42/1.2 um 2.22 to 2.50 mV in L but 2.47 to 3.46 mV in R, with R_B of sample 2 at the end of its range.
 The design keeps 0.42/1.0 um. L's range, 7 steps of about 2 mV, still falls short of the largest untrimmed offsets; at ss_cold the same two samples left 10.9 mV at 1.62 V and -40 C with the codes found at 1.8 V and 27 C (``trim`` bench, ss_cold, samples 1 and 2).
 These figures were taken at the simulator's default tolerance of 1e-3, before the trim deck moved to 1e-4 (design notes, "Trim decisions that moved with the simulator's tolerance"); at 1e-4 the same two samples of the 0.42/1.0 um design gave steps of 1.83 to 2.23 mV in L, 3.33 to 3.34 mV in C and 3.65 to 3.67 mV in R, and a worst residual of 2.92 mV (``trim`` bench, tt, samples 1 and 2, schematic).
+
+Attempt 5: wider fingers, on converged figures
+----------------------------------------------
+
+With the trim deck at 1e-4, the CI run of commit f166f50 measured tt sample 5's L_B at 17.65 mV untrimmed, kept 6.92 mV of it at code -7 and missed the residual row, which the earlier runs at 1e-3 had shown met (``trim`` bench, tt, five samples, schematic).
+Wider fingers were tried on scratch copies (``trim`` bench, tt, five samples, schematic): 0.55/1.0 um gave 2.1 to 2.5 mV in L and left sample 5's L_B at 4.25 mV; 0.64/1.0 um gave 2.3 to 2.7 mV in L, 4.3 to 4.8 mV in C and 4.5 to 5.3 mV in R, and a worst residual of 2.79 mV over the five samples, L_B of sample 5 ending at 2.40 mV.
+The design takes 0.64/1.0 um fingers. L's range, 7 steps of 2.3 to 2.7 mV, covers the largest untrimmed offset of the five samples at tt; over all corners, where the search still runs at 1.8 V and 27 C, it remains the first limit of the trim.

@@ -53,8 +53,8 @@ control and word line drivers.
 | sequencer | rtl/sequencer.sv | read, write and trim cycles, thermometer encode and decode, complement-row inversion |
 | cell_array layout | layout/cell_array.tcl | Magic Tcl placing the kit's device generators: cells staggered in two sub-rows a band, switches packed at the sub-bitline ends |
 | precharge layout | layout/precharge.tcl | the same for one precharge and equalizer pair, its two lines mirror images |
-| sense_amp layout | layout/sense_amp.tcl | the latch pairs interdigitated with dummies at their ends, the trim fingers mirrored on the two sides, 15.66 by 34.16 um |
-| section layout | layout/section.tcl | the drawn cell array, three amplifiers and three precharge pairs, their nodes routed as mirror images about each band, every port labelled on metal, 69.6 by 47.9 um |
+| sense_amp layout | layout/sense_amp.tcl | the latch pairs interdigitated with dummies at their ends, the trim fingers mirrored on the two sides, 15.66 by 34.6 um |
+| section layout | layout/section.tcl | the drawn cell array, three amplifiers and three precharge pairs, their nodes routed as mirror images about each band, every port labelled on metal, 70.0 by 47.9 um |
 
 Ports of the column group, its cycle table and the trim cycle are given in
 benches/logic/README.rst, and the design reasons in doc/. The section is drawn and passes DRC and
@@ -84,7 +84,7 @@ specification's limits are those of signoff/mldram.limits.toml.
 | logic_reset | 0 | 0 | reset (Icarus) | met |
 | model_signal, logic_bench, flow rows, section_area | | not built | | pending |
 
-signoff/section.toml judges the drawn section (69.6 by 47.9 um, 3333.8 um2, 139 um2 a bit):
+signoff/section.toml judges the drawn section (70.0 by 47.9 um, 3354.9 um2, 140 um2 a bit):
 DRC, LVS and extraction pass for the section and its three blocks, and both planted layout faults
 are caught. Its row, the transfer ratio of a sub-bitline of the extracted section without the word
 line's kick, is 0.221 at ff_hot, 0.245 at tt and 0.272 at ss_cold against the plan's 0.29, and

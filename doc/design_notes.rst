@@ -277,7 +277,7 @@ Finger      Step in L    Step in C    Step in R    Worst residual, tt
 0.42/1.2    2.22-2.50    2.79-3.19    2.47-3.46    1.95 mV (R_T)
 =========== ============ ============ ============ ===================
 
-The fingers are now 0.42/1.0 um, which keep R's range; section L's range stays short of its largest untrimmed offsets, as before (doc/attempts/trim.rst).
+The fingers became 0.42/1.0 um (later 0.64/1.0 um, below), which keep R's range; section L's range stays short of its largest untrimmed offsets, as before (doc/attempts/trim.rst).
 The table was taken at the simulator's default tolerance (see "Trim decisions that moved with the simulator's tolerance" below); at 1e-4 the chosen fingers gave 1.83 to 2.23 mV in L and a worst residual of 2.92 mV on the same samples.
 
 Amplifier n-wells too close in the section

@@ -65,7 +65,7 @@ Characteristics
 ---------------
 
 Worst values over the corners and samples named; ``signoff run`` on the schematic, as run by
-``.ci/run``.
+``.ci/run`` on a clean clone of commit 90e8c28.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +75,7 @@ Worst values over the corners and samples named; ``signoff run`` on the schemati
      - Where
      - Limit
    * - Read access, word line to latched code
-     - 22.7 ns
+     - 22.0 ns
      - ss_cold
      - 30 ns
    * - Cycle time, read or write
@@ -83,47 +83,47 @@ Worst values over the corners and samples named; ``signoff run`` on the schemati
      - every corner
      - 
    * - Read-restore energy, column group with its share of the row drivers
-     - 4.77 pJ
+     - 4.97 pJ
      - tt
      - 8 pJ
    * - of which core (cells, lines, amplifiers, VBLP at VDD)
-     - 1.63 pJ
+     - 1.75 pJ
      - tt
      - 
    * - Idle supply current, column group
-     - 0.27 uA
+     - 0.41 uA
      - tt
      - 
    * - Worst-level signal before sense
-     - 79.9 mV
+     - 82.5 mV
      - tt, 5 samples
      - 40 mV
    * - 
-     - 47.4 mV
+     - 56.3 mV
      - ss_cold, 5 samples
      - 40 mV
    * - 
-     - 75.2 mV
+     - 76.9 mV
      - ff_hot, 5 samples
      - 40 mV
    * - 
-     - 39.6 mV
+     - 42.1 mV
      - fs_cold, 5 samples
      - 40 mV
    * - 
-     - 63.4 mV
+     - 64.9 mV
      - sf_hot, 5 samples
      - 40 mV
    * - Sense amplifier offset after trim
-     - 3.7 mV
+     - 2.4 mV
      - tt, 5 samples
      - 4 mV
    * - Sense amplifier offset before trim
-     - 11.9 to 33.8 mV
+     - 9.2 to 21.9 mV
      - all corners
      - 
    * - Trim LSB at 1.8 V and 27 C, sections L, C and R
-     - 2.0-2.5, 3.9-5.0 and 4.4-6.0 mV
+     - 2.3-2.7, 3.6-5.0 and 4.6-5.2 mV
      - tt, 5 samples
      - 
    * - Droop of a stored VDD in 50 us
@@ -143,23 +143,23 @@ Worst values over the corners and samples named; ``signoff run`` on the schemati
      - cap low (ff_hot, sf_hot)
      - 
    * - Sub-bitline capacitance (Cbl), schematic with the plan's wire estimate
-     - 22.3 fF
+     - 22.7 fF
      - tt
      - 
    * - Transfer ratio r
-     - 0.31
+     - 0.30
      - tt
      - 
    * - Transfer ratio of a sub-bitline of the extracted section, without the word line's kick
-     - 0.221 (0.245 tt, 0.272 ss_cold)
+     - 0.220 (0.245 tt, 0.271 ss_cold)
      - ff_hot (cap low), ``signoff/section.toml``
      - 0.29 (plan)
    * - Restored level error, worst level
-     - 55 mV (level 3)
+     - 57 mV (level 3)
      - tt
      - 
    * - 
-     - 389 mV (level 3)
+     - 390 mV (level 3)
      - fs_cold
      - 
    * - Word line rise and fall, full data row
@@ -168,19 +168,20 @@ Worst values over the corners and samples named; ``signoff run`` on the schemati
      - 2 ns
 
 The trim codes are found at 1.8 V and 27 C on each corner's process, as production trim would
-find them, and the residual is then measured at the corner's own supply and temperature: 3.0 to
-5.1 mV at sf_hot, 3.0 to 11.7 mV at fs_cold, 4.9 to 11.1 mV at ff_hot and 8.9 to 15.0 mV at
-ss_cold (CI run, one ff_hot sample not measured). A tail finger moves the offset in proportion to
-the NMOS pair's overdrive, which changes with supply and temperature, so a code that cancels an
-offset at 1.8 V and 27 C over- or under-corrects elsewhere, most at 1.62 V and -40 C, where the
-overdrive is least. Section L's range (7 steps of 2.0 to 2.5 mV) is also short of the largest
-untrimmed offsets (up to 28 mV at tt and 34 mV over all corners); doc/attempts/trim.rst records
-the attempts to widen it.
+find them, and the residual is then measured at the corner's own supply and temperature: 1.6 to
+3.8 mV at sf_hot, 2.7 to 3.7 mV at fs_cold, 3.4 to 5.6 mV at ff_hot and 8.5 to 11.5 mV at
+ss_cold (CI run, five samples each). A tail finger moves the offset in proportion to the NMOS
+pair's overdrive, which changes with supply and temperature, so a code that cancels an offset at
+1.8 V and 27 C over- or under-corrects elsewhere, most at 1.62 V and -40 C, where the overdrive is
+least. Section L's range (7 steps of 2.3 to 2.7 mV at tt) covers the largest untrimmed offset of
+the five samples at tt; doc/attempts/trim.rst records the attempts to widen it. The trim figures
+are those of a converged solution (the script runs at a relative tolerance of 1e-4; see the
+design notes).
 
 The restored levels sit below k/3 of VDD because the word line's fall couples into the storage
 node, and at fs_cold because the access device clips a VDD write by about 0.4 V (see the
-design notes). The signal row is missed at fs_cold (39.6 mV in one of five samples), where that clip
-lowers level 3 against section R's reference, and stays on the pending list.
+design notes). The signal row's worst case is at fs_cold (42.1 mV in one of five samples), where
+that clip lowers level 3 against section R's reference.
 
 Figures
 -------

@@ -259,8 +259,9 @@ assembled from its drawn blocks yet) unless the row says otherwise.
      - The script measures the chosen codes again, all together, and reports that residual at
        every corner. SAE now has four drivers a section, so its edge no longer waits on the
        fingers' load: at ss_cold every searched pair of candidates lies within one step of zero.
-       The faster edge shortened L's trim step, which 0.42/1.0 um fingers restore (2.0 to
-       2.2 mV in L, worst residual 2.72 mV at tt in two samples).
+       The faster edge shortened L's trim step, which 0.42/1.0 um fingers restored (2.0 to
+       2.2 mV in L, worst residual 2.72 mV at tt in two samples, at the simulator's default
+       tolerance); the fingers are now 0.64/1.0 um (row 33).
      - ``trim`` bench at ss_cold and tt, samples 1 and 2, single trim cycles of the same deck, and the finger lengths 0.6, 1.0 and 1.2 um on scratch copies (design notes, "Amplifiers that shift each other's trim through SAE" and "Trim step that fell with a faster SAE edge").
    * - 30
      - minor

@@ -65,22 +65,22 @@ estimates (see signoff/pending).
 ## Results
 
 Every figure is the worst over the corners and fixed-seed mismatch samples that the row
-names, from `signoff run signoff/mldram.toml` on the schematic (the section is not assembled
-from its drawn blocks yet), as run by `.ci/run` on a clean clone of commit 9eb04a7. The
+names, from `signoff run signoff/mldram.toml` on the schematic (the drawn section is not yet
+within its sub-bitline budget), as run by `.ci/run` on a clean clone of commit 90e8c28. The
 specification's limits are those of signoff/mldram.limits.toml.
 
 | Row | Limit | Result | Bench, corner | Status |
 |---|---|---|---|---|
 | function_tt | 72 reads | 72 | function, tt | met |
 | function_corners | 72 reads | 72 at every corner | function, all five | met |
-| signal | at least 40 mV | 39.6 mV (ss_cold 47.4, sf_hot 63.4, ff_hot 75.2, tt 79.9) | signal, fs_cold sample 5 | missed, pending |
-| offset_trimmed | at most 4 mV | 3.72 mV | trim, tt sample 3 | met |
-| offset_trimmed_corners (reported) | 4 mV | 15.0 mV ss_cold, 11.1 ff_hot, 11.7 fs_cold, 5.1 sf_hot; ff_hot sample 1 stopped | trim | reported |
-| offset_untrimmed (reported) | none | 11.9 to 33.8 mV | trim, all corners | reported |
-| access | at most 30 ns | 22.7 ns | access, ss_cold | met |
+| signal | at least 40 mV | 42.1 mV (ss_cold 56.3, sf_hot 64.9, ff_hot 76.9, tt 82.5) | signal, fs_cold sample 1 | met |
+| offset_trimmed | at most 4 mV | 2.39 mV | trim, tt sample 5 | met |
+| offset_trimmed_corners (reported) | 4 mV | 11.5 mV ss_cold, 5.6 ff_hot, 3.7 fs_cold, 3.8 sf_hot | trim | reported |
+| offset_untrimmed (reported) | none | 9.2 to 21.9 mV | trim, all corners | reported |
+| access | at most 30 ns | 22.0 ns | access, ss_cold | met |
 | droop | at most 100 mV | 46.9 mV | droop, ff_hot | met |
 | droop_200us (stretch) | at most 100 mV | 185 mV | droop, ff_hot | missed |
-| energy | at most 8 pJ | 4.77 pJ | energy, tt | met |
+| energy | at most 8 pJ | 4.97 pJ | energy, tt | met |
 | logic_reset | 0 | 0 | reset (Icarus) | met |
 | model_signal, logic_bench, flow rows, section_area | | not built | | pending |
 
@@ -97,10 +97,13 @@ signoff/mldram.toml keeps the schematic until the sub-bitline comes down to its 
 Project rows hold the word line driver at its weakest case (fs, VDD 1.62 V, VPP 3.6 V, -40 C
 and 85 C: rise 0.74 ns, fall 1.25 ns against 2 ns, full VPP, no static current) and the switch
 control drivers (edges 0.33 ns, skew 75 ps at ss_cold). The transfer ratio of a sub-bitline is
-0.31 at tt (Cbl 22.3 fF with switches, amplifier and estimated wire), the energy's idle supply
-current is 0.27 uA, and the trim LSB at 1.8 V and 27 C is 2.0 to 2.5 mV in section L, 3.9 to
-5.0 mV in C and 4.4 to 6.0 mV in R (tt). The whole CI run took 336.6 CPU-minutes, over the 200
-that a 2-core machine needs to stay within CI's 120 minutes (doc/cpu_time.rst); that is open.
+0.30 at tt (Cbl 22.7 fF with switches, amplifier and estimated wire), the energy's idle supply
+current is 0.41 uA, and the trim LSB at 1.8 V and 27 C is 2.3 to 2.7 mV in section L, 3.6 to
+5.0 mV in C and 4.6 to 5.2 mV in R (tt). The trim figures are those of a converged solution
+(relative tolerance 1e-4); the runs before commit cc52f34 took them at the simulator's default
+and carried errors of up to 5.7 mV. The whole CI run took 292.3 CPU-minutes by the shell's
+`times`, over the 200 that a 2-core machine needs to stay within CI's 120 minutes
+(doc/cpu_time.rst); that is open.
 Design failures and their fixes are in doc/design_notes.rst, the review findings in
 doc/design_review.rst, the datasheet in doc/datasheet.rst, the signal and trim attempts in
 doc/attempts/, and the crossed corners in doc/crossed_corners.rst.

@@ -65,7 +65,7 @@ Characteristics
 ---------------
 
 Worst values over the corners and samples named; ``signoff run`` on the schematic, as run by
-``.ci/run`` on a clean clone of commit 90e8c28.
+``.ci/run`` on a clean clone of commit 1857bce.
 
 .. list-table::
    :header-rows: 1

@@ -310,3 +310,9 @@ Trim range of section L on converged figures
 Once the trim deck ran at a tolerance where its decisions converge, tt sample 5's L_B measured 17.65 mV untrimmed and kept 6.92 mV at the end of its range, so the residual row, met in every earlier run at 1e-3, was missed (CI run of commit f166f50, ``trim`` bench, tt, schematic).
 The fingers are now 0.64/1.0 um, which widen every step by about half: 2.3 to 2.7 mV in L and 4.5 to 5.3 mV in R, and a worst residual of 2.79 mV over the five tt samples (doc/attempts/trim.rst, attempt 5).
 The amplifier grew from 34.16 to 34.6 um and the section to 70.0 by 47.9 um; DRC and LVS pass, and the energy row reads 4.97 pJ at tt and access 22.0 ns at ss_cold (single runs, schematic).
+
+Signal row met by other draws
+-----------------------------
+
+The signal row, missed at 38.8 mV at fs_cold in the CI run of f166f50, was met at 42.1 mV in the run of 90e8c28, whose only circuit change is the tail fingers' width, which takes no part in the sharing before SAE.
+Each fs_cold sample moved by -2.3 to +5.6 mV (doc/attempts/signal.rst), which reads as other mismatch draws for the same seeds, not as margin gained; the row is recorded as met on the fixed seeds and not for any draw.

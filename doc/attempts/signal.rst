@@ -81,3 +81,12 @@ A review of attempt 6 measured, without mismatch, that a level-2 read of section
 That equalization loss (at least 23 mV) is larger than the 15 mV budgeted for level and reference errors, and a fourth Signal step would take read access to about 28 ns against 30 ns.
 The next attempt is boosted horizontal and vertical switches alone, with ISO and GEN left on VDD, ISO opened a step before SWT and REF, and the split order above.
 At fs_cold the row is limited by the access device's clip through section R's reference, and attempt 7 is the step to finish there.
+
+Where the row stands
+--------------------
+
+The CI run of commit 90e8c28, and again that of 1857bce, met the row at 42.1 mV (fs_cold, sample 1), so its pending row was removed, as sign-off requires of a row that no longer fails.
+No attempt above made that change: the only circuit change since the run of f166f50, which missed the row at 38.8 mV (fs_cold, sample 5), is the width of the amplifier's tail fingers (0.42 to 0.64 um), which sit behind SAE and take no part in the sharing before it.
+The five fs_cold samples moved by -2.3 to +5.6 mV each between the two designs (``signal`` bench, fs_cold, five samples, each design on a scratch copy, schematic): 42.9, 45.9, 41.5, 51.2 and 38.8 mV before, 42.1, 45.6, 42.6, 48.9 and 44.4 mV after.
+Changes of both signs and that size look like other mismatch draws for the same seeds rather than a wider margin; the same comparison without mismatch was started and not finished in this session.
+So the row is met on the five fixed seeds with 2.1 mV to spare, not for any draw, and the work of "What is left" stands: a run at review with another draw at ss_cold gave 25.2 to 75.0 mV, and the extracted section without mismatch gave 35.7 mV at ss_cold (signoff/pending, section_layout).

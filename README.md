@@ -66,14 +66,14 @@ estimates (see signoff/pending).
 
 Every figure is the worst over the corners and fixed-seed mismatch samples that the row
 names, from `signoff run signoff/mldram.toml` on the schematic (the drawn section is not yet
-within its sub-bitline budget), as run by `.ci/run` on a clean clone of commit 90e8c28. The
+within its sub-bitline budget), as run by `.ci/run` on a clean clone of commit 1857bce. The
 specification's limits are those of signoff/mldram.limits.toml.
 
 | Row | Limit | Result | Bench, corner | Status |
 |---|---|---|---|---|
 | function_tt | 72 reads | 72 | function, tt | met |
 | function_corners | 72 reads | 72 at every corner | function, all five | met |
-| signal | at least 40 mV | 42.1 mV (ss_cold 56.3, sf_hot 64.9, ff_hot 76.9, tt 82.5) | signal, fs_cold sample 1 | met |
+| signal | at least 40 mV | 42.1 mV (ss_cold 56.3, sf_hot 64.9, ff_hot 76.9, tt 82.5) | signal, fs_cold sample 1 | met on the fixed seeds, not for any draw (doc/attempts/signal.rst) |
 | offset_trimmed | at most 4 mV | 2.39 mV | trim, tt sample 5 | met |
 | offset_trimmed_corners (reported) | 4 mV | 11.5 mV ss_cold, 5.6 ff_hot, 3.7 fs_cold, 3.8 sf_hot | trim | reported |
 | offset_untrimmed (reported) | none | 9.2 to 21.9 mV | trim, all corners | reported |
@@ -101,7 +101,7 @@ control drivers (edges 0.33 ns, skew 75 ps at ss_cold). The transfer ratio of a 
 current is 0.41 uA, and the trim LSB at 1.8 V and 27 C is 2.3 to 2.7 mV in section L, 3.6 to
 5.0 mV in C and 4.6 to 5.2 mV in R (tt). The trim figures are those of a converged solution
 (relative tolerance 1e-4); the runs before commit cc52f34 took them at the simulator's default
-and carried errors of up to 5.7 mV. The whole CI run took 292.3 CPU-minutes by the shell's
+and carried errors of up to 5.7 mV. The whole CI run took 289.3 CPU-minutes by the shell's
 `times`, over the 200 that a 2-core machine needs to stay within CI's 120 minutes
 (doc/cpu_time.rst); that is open.
 Design failures and their fixes are in doc/design_notes.rst, the review findings in

@@ -314,5 +314,5 @@ The amplifier grew from 34.16 to 34.6 um and the section to 70.0 by 47.9 um; DRC
 Signal row met by other draws
 -----------------------------
 
-The signal row, missed at 38.8 mV at fs_cold in the CI run of f166f50, was met at 42.1 mV in the run of 90e8c28, whose only circuit change is the tail fingers' width, which takes no part in the sharing before SAE.
-Each fs_cold sample moved by -2.3 to +5.6 mV (doc/attempts/signal.rst), which reads as other mismatch draws for the same seeds, not as margin gained; the row is recorded as met on the fixed seeds and not for any draw.
+The signal row, missed at 38.8 mV at fs_cold in the CI run of f166f50, was met at 42.1 mV in the run of 90e8c28, whose only circuit change is the tail fingers' width.
+Without mismatch the wider fingers gave 2.5 mV more at fs_cold (47.4 against 49.9 mV, single runs), while each fs_cold sample moved by -2.3 to +5.6 mV (doc/attempts/signal.rst), which reads as the fixed seeds' draws changing as well; the row is recorded as met on the fixed seeds with 2.1 mV to spare, not for any draw.

@@ -86,7 +86,7 @@ Where the row stands
 --------------------
 
 The CI run of commit 90e8c28, and again that of 1857bce, met the row at 42.1 mV (fs_cold, sample 1), so its pending row was removed, as sign-off requires of a row that no longer fails.
-No attempt above made that change: the only circuit change since the run of f166f50, which missed the row at 38.8 mV (fs_cold, sample 5), is the width of the amplifier's tail fingers (0.42 to 0.64 um), which sit behind SAE and take no part in the sharing before it.
+No attempt above made that change: the only circuit change since the run of f166f50, which missed the row at 38.8 mV (fs_cold, sample 5), is the width of the amplifier's tail fingers (0.42 to 0.64 um), made for the trim range.
 The five fs_cold samples moved by -2.3 to +5.6 mV each between the two designs (``signal`` bench, fs_cold, five samples, each design on a scratch copy, schematic): 42.9, 45.9, 41.5, 51.2 and 38.8 mV before, 42.1, 45.6, 42.6, 48.9 and 44.4 mV after.
-Changes of both signs and that size look like other mismatch draws for the same seeds rather than a wider margin; the same comparison without mismatch was started and not finished in this session.
+Without mismatch the two designs gave 47.4 and 49.9 mV at fs_cold (``signal`` bench, single runs), so the wider fingers add about 2.5 mV, likely through the larger drains on the tails, which the NMOS pair couples to the inputs before SAE (not isolated by a run); the changes of both signs and up to 5.6 mV per sample come on top of that, as the fixed seeds' draws change with the fingers too.
 So the row is met on the five fixed seeds with 2.1 mV to spare, not for any draw, and the work of "What is left" stands: a run at review with another draw at ss_cold gave 25.2 to 75.0 mV, and the extracted section without mismatch gave 35.7 mV at ss_cold (signoff/pending, section_layout).

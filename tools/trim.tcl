@@ -30,6 +30,9 @@ namespace eval trim {
     # within 0.05 mV
     variable reltol 1e-4
 
+    # ngspice lines that mean a command failed, wherever they appear in its output
+    variable failure_pattern {^\s*Error|simulation\(s\) aborted|failed!|doAnalyses: |No circuit loaded|interrupted|Timestep too small}
+
     # measured input difference per volt of step amplitude (tt), and the bisection spans in mV;
     # each span is a half width: a candidate code is resolved to about 0.5 mV, the chosen codes'
     # residual at 1.8 V and 27 C to about 0.25 mV, at another corner to about 0.9 mV, and the
@@ -286,9 +289,10 @@ proc trim::misses {residuals limit} {
 
 # ngspice output: lines "@r NAME VALUE" between markers
 proc trim::parse_results {lines names} {
+    variable failure_pattern
     set values [dict create]
     foreach line $lines {
-        if {[regexp {^\s*Error|simulation\(s\) aborted|failed!|doAnalyses: |No circuit loaded|interrupted} $line]} {
+        if {[regexp $failure_pattern $line]} {
             error "ngspice: [string trim $line]"
         }
         if {[regexp {^@r\s+(\S+)\s+(\S+)\s*$} $line -> name value]} {
@@ -447,11 +451,12 @@ proc trim::close_session {} {
 # (a pause at ss_cold read "Too many iterations without convergence", and resuming went on
 # normally) and "simulation interrupted"; a failed run reads "simulation(s) aborted"
 proc trim::check_run {lines} {
+    variable failure_pattern
     set paused [expr {[lsearch -regexp $lines {condition met: stop}] >= 0}]
     foreach line $lines {
         if {[regexp {condition met: stop} $line]} continue
         if {$paused && [regexp {^\s*doAnalyses: |^\s*(tran )?simulation interrupted\s*$} $line]} continue
-        if {[regexp {^\s*Error|simulation\(s\) aborted|failed!|doAnalyses: |No circuit loaded|interrupted|Timestep too small} $line]} {
+        if {[regexp $failure_pattern $line]} {
             error "ngspice: [string trim $line]"
         }
     }

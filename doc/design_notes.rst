@@ -209,6 +209,11 @@ The plan's budget is therefore missed by the devices and the floorplan together,
 A sub-bitline near 20 fF needs single-device switches (two junctions and one channel where a transmission gate has four and two), a smaller latch input or one isolated from the line while charge is shared, and an array whose REF switches join lines end to end.
 The section's row stays pending with these figures, and signoff/mldram.toml still simulates the schematic with the plan's estimates.
 
+A pass on the drawing alone then took 0.17 fF off each line (transfer ratio 0.2452 at tt, 0.2723 at ss_cold, 0.2211 at ff_hot, ``transfer`` bench, extracted): ISO moved to the west slot next to the band centre, which shortens the node trunks by one slot pitch, and the precharge pair's bitline straps were narrowed to 0.14 um (1.59 to 1.47 fF a node).
+In Magic's extraction nearly every wire here costs 75 to 80 aF/um on whichever metal it runs, so only shorter wire helps.
+Measured on the array alone and not kept: without the REF climbs (LVS broken) T and B fall from 8.6 to 6.2 to 6.6 fF; climbs moved east of the control lines raise them to 9.5 to 9.8 fF; a sub-bitline on metal 4 over the cells raises T to 9.1 fF and M to 7.0 fF; moving the line 0.1 um toward or away from the plate sheet changes nothing; latch rows 0.5 um further apart raise the amplifier's nodes by 0.13 to 0.2 fF.
+The remaining 6.4 fF a line at tt therefore needs the new floorplan and the smaller latch input above, not a tidier drawing of this one.
+
 The bench that reported 0.32 at ff_hot before took the line's step when the word line opened the cell, which also holds the word line's kick through the access device and the wiring (46 mV of the step at tt from the devices alone, 64 mV drawn).
 That kick does not depend on the stored level, so the bench now runs two copies of the section, one with the cell at level 3 and one at VBLP, and takes the difference.
 The drawn data lines receive about three times the kick of the reference lines through RW1, which a read sees as an offset between data and reference.
@@ -218,6 +223,11 @@ Solver time of the column group
 
 The eight-cycle signal pattern took 447 s at tt against 217 s for the old six-cycle one (same load, nominal run): 38% more iterations and 49% more time an iteration, the latter from the added devices of the PMOS-trimmed amplifier that was tried then (doc/attempts/trim.rst).
 ngspice's KLU solver halves the column group's run time on this matrix (210 s against 426 s for the same run), and the worst signal moved by 0.8 mV (79.8 against 80.6 mV), so the column-group benches now use it.
+
+The function pattern at tt spends 71% of its time loading the devices' equations (5909 equations, 21514 accepted and 5450 rejected time points, 5.4 iterations a point, ``function`` bench with ``acct``, schematic).
+A 10 times larger charge tolerance (``chgtol`` 1e-13) cut the iterations of the first 12 cycles by 34%, but the function pattern then read level 3 as level 2 in 17 of its 72 pairs at ss_cold and missed 2 at fs_cold, and the trim moved section R's offsets by up to 5 mV (trim, ss_cold, sample 1).
+The relaxed time step control changes the answer, so the benches keep the simulator's defaults.
+On the same 12 cycles at tt, Gear integration took 22% more iterations, a larger maximum step and looser absolute voltage or current tolerances changed them by less than 2%, and a truncation factor of 10 or a relative tolerance of 2e-3 cut them by 15% and 24%; the last two loosen the same control and were not run further.
 
 Reference of section R above the restored levels at fs_cold
 -----------------------------------------------------------
@@ -293,6 +303,9 @@ At the simulator's default relative tolerance (1e-3) the latch decisions of sect
 With the codes at zero (tt, sample 1, the trim script's untrimmed measurement, single runs on one deck), R_T, R_M and R_B measured 3.67, 13.80 and 5.14 mV at 1e-3, 9.50, 6.59 and 8.04 mV at 3e-4, and 8.06 to 8.10 mV at both 1e-4 and 3e-5; at the last two settings all nine amplifiers agree within 0.05 mV, while at 1e-3 sections L and C were off by up to 1.6 mV.
 Every trim figure before this change was taken at 1e-3, so the offsets of earlier CI runs carry errors of that size.
 The trim deck now runs at 1e-4, and its figures are those of a converged solution.
+
+The slow corner holds the same: the whole trim of ss_cold sample 2 at 3e-5 chose the nine codes of the CI run of commit 1857bce at 1e-4, and its 18 offsets agree within 0.05 mV except R_B's residual (-10.40 against -9.96 mV).
+At 3e-4 the run took 31% less time (ss_cold sample 1) but chose other codes for three amplifiers of sample 2 and moved section R's figures by up to 6.4 mV at ss_cold and 4.4 mV at tt, so it cannot buy back CI time; nor can a ten times larger charge tolerance, which moved them by up to 5 mV (``trim`` bench, samples 1 and 2, schematic, single runs).
 
 Probe slots in the trim cycle
 -----------------------------

@@ -202,7 +202,7 @@ assembled from its drawn blocks yet) unless the row says otherwise.
        sample 3, R_T), so three corners had a sample not measured.
      - The window is doubled from its last probe on the side that no probe reached and searched
        again, up to three times; tests of tools/trim.tcl cover both sides and a miss.
-     - ``trim`` bench at every corner: 24 of 25 samples measured, four after a widened search; ff_hot sample 1 stopped on a decision that reversed by 0.13 mV (4.42 mV low, 4.29 mV high), above the script's 0.1 mV allowance for solver noise (CI run).
+     - ``trim`` bench at every corner: 25 of 25 samples measured, none needing a widened search, with the trim deck at a relative tolerance of 1e-4 (CI run of commit 1857bce); the earlier run at 1e-3 measured 24 of 25, four after a widened search, and stopped ff_hot sample 1 on a decision that reversed by 0.13 mV.
    * - 23
      - minor
      - Energy counted VBLP's charge at VDD/2, but a linear VBLP generator draws it from VDD.

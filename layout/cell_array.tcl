@@ -354,19 +354,20 @@ foreach band {T M B} {
     }
 }
 
-# west column: GEN next to the band centre, ISO outside it
+# west column: ISO next to the band centre and GEN outside it, so the amplifier node trunks of the
+# section end one slot pitch sooner
 set control [switch_column $west_nfet 1 {GEN ISO} {GENB ISOB}]
 foreach band {B M T} {
     foreach k {0 1} {
-        slot $west_nfet 1 $band$k 0 $control GEN GENB
-        slot $west_nfet 1 $band$k 1 $control ISO ISOB
+        slot $west_nfet 1 $band$k 1 $control GEN GENB
+        slot $west_nfet 1 $band$k 0 $control ISO ISOB
         edge_port A$band$k -2.4
         spine $west_spine $band$k {0 1}
     }
 
     # both GEN terminals of a band meet on m3 across the band centre
     set ox $west_nfet; set oy [dict get $band_y $band]; set sx 1; set sy 1
-    set reach [expr {$subrow_gap / 2 + $slot_first - 0.7}]
+    set reach [expr {$subrow_gap / 2 + $slot_first + $slot_pitch - 0.7}]
     li_to_m3 -0.22 -$reach
     li_to_m3 -0.22 $reach
     pin VDC_$band metal3 [gx -0.37] [gy -$reach] [gx -0.07] [gy $reach]

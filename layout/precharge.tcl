@@ -14,6 +14,7 @@ set rail 0.30
 set via 0.26
 set space 0.14
 set margin 0.07
+set strap 0.14
 
 # gate contact centres from the device centre, as the kit's generator places them
 set ngate [expr {$nwidth / 2 + 0.275}]
@@ -123,19 +124,21 @@ across PREB $ypreb
 across EQB $yeqb
 rail VDD nsc nsd $yvdd
 
-# bitlines straight through on metal2
+# bitlines straight through on metal2, as narrow as the via pads allow
 foreach name {BLT BLC} x [list $xblt $xblc] {
-    pin $name metal2 [expr {$x - $via / 2}] 0 [expr {$x + $via / 2}] $height
+    pin $name metal2 [expr {$x - $strap / 2}] 0 [expr {$x + $strap / 2}] $height
     via1 $x $ynmos
     via1 $x $ypmos
 }
 
 # VBLP from the line up and down to both strips' ends
 foreach x [list $xleft $xright] {
-    rect metal2 [expr {$x - $via / 2}] [expr {$ynmos - $via / 2}] [expr {$x + $via / 2}] [expr {$ypmos + $via / 2}]
+    rect metal2 [expr {$x - $strap / 2}] [expr {$ynmos - $via / 2}] [expr {$x + $strap / 2}] [expr {$ypmos + $via / 2}]
     via1 $x $ynmos
     via1 $x $ypmos
     via1 $x [expr {$yvblp + $via / 2}] 0
+    # the strap is narrower than a via, so this one gets its own metal2
+    rect metal2 [expr {$x - $via / 2}] [expr {$yvblp - 0.03}] [expr {$x + $via / 2}] [expr {$yvblp + $via + 0.03}]
 }
 
 # checks and outputs

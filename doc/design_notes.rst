@@ -226,8 +226,12 @@ ngspice's KLU solver halves the column group's run time on this matrix (210 s ag
 
 The function pattern at tt spends 71% of its time loading the devices' equations (5909 equations, 21514 accepted and 5450 rejected time points, 5.4 iterations a point, ``function`` bench with ``acct``, schematic).
 A 10 times larger charge tolerance (``chgtol`` 1e-13) cut the iterations of the first 12 cycles by 34%, but the function pattern then read level 3 as level 2 in 17 of its 72 pairs at ss_cold and missed 2 at fs_cold, and the trim moved section R's offsets by up to 5 mV (trim, ss_cold, sample 1).
-The relaxed time step control changes the answer, so the benches keep the simulator's defaults.
+The relaxed time step control changes the answer, while a ten times smaller charge tolerance (1e-15) gave all 108 checked reads right at ss_cold, as the default does, so the benches keep the simulator's defaults.
 On the same 12 cycles at tt, Gear integration took 22% more iterations, a larger maximum step and looser absolute voltage or current tolerances changed them by less than 2%, and a truncation factor of 10 or a relative tolerance of 2e-3 cut them by 15% and 24%; the last two loosen the same control and were not run further.
+The clock node's 5 fF is one of the things that hold the time step down: without it the first 12 cycles took 13% fewer iterations, but the steps around the clock's edges grew and the logic's edges moved with them, so the access bench's word line crossed VPP/2 0.65 ns earlier at ss_cold (22.71 against 21.96 ns read access) and the signal at fs_cold fell by 0.3 to 1.9 mV in each of the five samples (``function`` bench at every corner, 72 of 72 reads; ``access`` and ``signal`` benches, schematic).
+The capacitor stays.
+The signal figures themselves are conservative at the default tolerance: at a relative tolerance of 1e-4 the first three fs_cold samples gave 42.6, 46.2 and 45.3 mV against 42.1, 45.6 and 42.6 mV in the CI run of commit 1857bce, and without the clock's capacitor 42.4, 45.8 and 44.6 mV, so the two benches agree within 0.8 mV once converged (``signal`` bench, fs_cold, samples 1 to 3, schematic).
+The converged run of sample 1 took 306 s against 194 s in the CI run, which had the heavier load, so a converged signal bench would cost CI's budget more than half as much again, and the row is judged on figures up to 2.8 mV low.
 
 Reference of section R above the restored levels at fs_cold
 -----------------------------------------------------------

@@ -240,9 +240,11 @@ assembled from its drawn blocks yet) unless the row says otherwise.
        amplifier input 6.2, precharge 1.4) and 13 to 14.5 fF drawn wire (array line 8.6,
        amplifier 3.8, precharge 1.6, route 0.8).
      - Open. A second drawing of the amplifier took its inputs from 5.1 to 3.8 fF; the array's
-       floorplan holds its lines near 8 fF. Proposed: single-device switches, a latch input kept
-       off the line while charge is shared, REF switches that join lines end to end.
-     - ``transfer`` bench of signoff/section.toml, extracted section: 0.22 at ff_hot, 0.24 at tt, 0.27 at ss_cold against 0.29, pending; the same bench on the schematic without wire gives 16.3 fF. ``signal`` at tt on the extracted section without mismatch: 45.4 mV against 81.0 mV on the schematic (single runs).
+       floorplan holds its lines near 8 fF, and a third pass took 0.17 fF off
+       (doc/attempts/transfer_ratio.rst). The amplifier and the precharge pair also couple their
+       two inputs by 1.81 fF, which alone costs about 9 mV of signal at tt. Proposed: REF switches
+       that join lines end to end, a smaller latch input, the two inputs kept apart.
+     - ``transfer`` bench of signoff/section.toml, extracted section: 0.221 at ff_hot, 0.245 at tt, 0.272 at ss_cold against 0.29, pending; the same bench on the schematic without wire gives 16.3 fF. ``signal`` at tt without mismatch: 47.8 mV on the extracted section of commit 87bdddd against 83.3 mV on the schematic, and 74.1 mV on the schematic with the 1.81 fF added (single runs).
    * - 28
      - serious
      - The transfer bench took the line's whole step when the word line opened the cell,

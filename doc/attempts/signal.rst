@@ -90,3 +90,21 @@ No attempt above made that change: the only circuit change since the run of f166
 The five fs_cold samples moved by -2.3 to +5.6 mV each between the two designs (``signal`` bench, fs_cold, five samples, each design on a scratch copy, schematic): 42.9, 45.9, 41.5, 51.2 and 38.8 mV before, 42.1, 45.6, 42.6, 48.9 and 44.4 mV after.
 Without mismatch the two designs gave 47.4 and 49.9 mV at fs_cold (``signal`` bench, single runs), so the wider fingers add about 2.5 mV, likely through the larger drains on the tails, which the NMOS pair couples to the inputs before SAE (not isolated by a run); the changes of both signs and up to 5.6 mV per sample come on top of that, as the fixed seeds' draws change with the fingers too.
 So the row is met on the five fixed seeds with 2.1 mV to spare, not for any draw, and the work of "What is left" stands: a run at review with another draw at ss_cold gave 25.2 to 75.0 mV, and the extracted section without mismatch gave 35.7 mV at ss_cold (signoff/pending, section_layout).
+
+On the extracted section
+------------------------
+
+Without mismatch at tt the signal bench gives 47.8 mV on the extracted section against 83.3 mV on the schematic (``signal`` bench, tt, ``--samples 0``, the drawing of commit 87bdddd extracted as a leaf of a scratch copy of signoff/mldram.toml, single runs).
+The worst read is the same on both: cycle 7 reads a complement row of section R whose column T cell holds 0 V, against section L's reference for the boundary of levels 0 and 1.
+Just before Signal every amplifier input sits within 2 mV of the schematic's value (0.893 to 0.897 V), so Precharge takes no part in the loss.
+After Signal the data line sits 53.7 mV higher than on the schematic and the reference line 12.2 mV higher, so the margin falls from 89.4 to 47.8 mV.
+Taken against the cell and the lines before Signal, the data group shares with an effective ratio of 0.251 against 0.316 on the schematic, and the reference group with 0.279 against 0.314, so the two groups no longer match as they do on the schematic.
+
+The largest single cause found is coupling between the two inputs of each amplifier, which belong to the two groups: the drawn amplifier couples BLT to BLC by 1.13 fF and the precharge pair by 0.57 fF, 1.81 fF with the route (the blocks and the section extracted alone).
+The same 1.81 fF put between the amplifier nodes of the schematic lowers the worst signal at tt from 83.3 to 74.1 mV (``signal`` bench, tt, ``--samples 0``, schematic with the three capacitors added), about a quarter of the loss.
+Within the amplifier the two parallel metal 1 inputs make 0.44 fF of its 1.13 fF, each gate strip beside its own drain strip 0.31 fF, the neighbouring drain strips 0.16 fF and the crossings about 0.14 fF (nets split into labelled pieces and extracted again).
+A grounded metal 1 shield between the latch rows, which needs 0.31 um more pitch, took the amplifier's share from 1.13 to 0.76 fF but added 0.34 fF to BLT and 0.41 fF to BLC, and lowered the transfer ratio to 0.219 at ff_hot; no shield fits between the precharge pair's straps without moving its VBLP contacts, so the change was not kept.
+The rest comes from the longer line (the transfer ratio of column T in section R falls from 0.304 to 0.259 in the same runs), from the restored levels, and from the stored references: L's dummy cells hold 0.210 to 0.222 V against 0.248 to 0.255 V on the schematic (ideal 0.300 V), R's sit 5 to 12 mV higher, because the M units are 2.1 fF lighter than T and B in Share, which pulls VDD/6 down and 5VDD/6 up, and because the dummy rows' drawn word lines kick their cells harder when they close.
+The dummy cells of the true rows (RW0, GW0) also end 6 to 14 mV below those of the complement rows in every section (C: -18.7 against -4.1 mV from the schematic), where the schematic holds them equal, so a true-row and a complement-row read see different references.
+
+The next attempt on the drawing is therefore the amplifier's and the precharge pair's inputs kept apart, equal Share units on M, T and B, and the dummy rows drawn alike on both sides, together with the shorter line of doc/attempts/transfer_ratio.rst.

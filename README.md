@@ -58,7 +58,7 @@ control and word line drivers.
 
 Ports of the column group, its cycle table and the trim cycle are given in
 benches/logic/README.rst, and the design reasons in doc/. The section is drawn and passes DRC and
-LVS, but its extracted sub-bitline is 29.5 to 31 fF against the plan's 20 fF, so every row of
+LVS, but its extracted sub-bitline is about 30 fF against the plan's 20 fF, so every row of
 signoff/mldram.toml still runs on the schematic, with the wire that design/section.spice
 estimates (see signoff/pending).
 
@@ -88,11 +88,14 @@ signoff/section.toml judges the drawn section (70.0 by 47.9 um, 3354.9 um2, 140 
 DRC, LVS and extraction pass for the section and its three blocks, and both planted layout faults
 are caught. Its row, the transfer ratio of a sub-bitline of the extracted section without the word
 line's kick, is 0.221 at ff_hot, 0.245 at tt and 0.272 at ss_cold against the plan's 0.29, and
-stays pending: the drawn sub-bitline is 29.5 to 31 fF against the plan's 20 fF. With the section
-extracted in place of its schematic (single runs of `signoff sim` without mismatch), the function
-pattern read 72 of 72 at tt, ff_hot and sf_hot but 65 at ss_cold and 70 at fs_cold, the signal
-row gave 45.9 mV at tt and 35.7 mV at ss_cold, and access 24.0 ns at ss_cold, so
-signoff/mldram.toml keeps the schematic until the sub-bitline comes down to its budget.
+stays pending: the drawn sub-bitline is about 30 fF against the plan's 20 fF
+(doc/attempts/transfer_ratio.rst), and the amplifier and precharge pair couple their two inputs
+by 1.81 fF. With the section extracted in place of its schematic (single runs of `signoff sim`
+without mismatch), the signal row gives 47.8 mV at tt against 83.3 mV on the schematic; on the
+drawing before the wider tail fingers the function pattern read 72 of 72 at tt, ff_hot and sf_hot
+but 65 at ss_cold and 70 at fs_cold, the signal row gave 35.7 mV at ss_cold, and access 24.0 ns
+at ss_cold. signoff/mldram.toml keeps the schematic until the drawn section meets its budget
+(doc/attempts/signal.rst).
 
 Project rows hold the word line driver at its weakest case (fs, VDD 1.62 V, VPP 3.6 V, -40 C
 and 85 C: rise 0.74 ns, fall 1.25 ns against 2 ns, full VPP, no static current) and the switch
@@ -103,7 +106,8 @@ current is 0.41 uA, and the trim LSB at 1.8 V and 27 C is 2.3 to 2.7 mV in secti
 (relative tolerance 1e-4); the runs before commit cc52f34 took them at the simulator's default
 and carried errors of up to 5.7 mV. The whole CI run took 289.3 CPU-minutes by the shell's
 `times`, over the 200 that a 2-core machine needs to stay within CI's 120 minutes
-(doc/cpu_time.rst); that is open.
+(doc/cpu_time.rst); that is open. Looser solver tolerances were measured and not used, because
+they change the function pattern's reads and the trim's offsets (doc/design_notes.rst).
 Design failures and their fixes are in doc/design_notes.rst, the review findings in
 doc/design_review.rst, the datasheet in doc/datasheet.rst, the signal and trim attempts in
 doc/attempts/, and the crossed corners in doc/crossed_corners.rst.

@@ -89,7 +89,9 @@ The CI run of commit 90e8c28, and again that of 1857bce, met the row at 42.1 mV 
 No attempt above made that change: the only circuit change since the run of f166f50, which missed the row at 38.8 mV (fs_cold, sample 5), is the width of the amplifier's tail fingers (0.42 to 0.64 um), made for the trim range.
 The five fs_cold samples moved by -2.3 to +5.6 mV each between the two designs (``signal`` bench, fs_cold, five samples, each design on a scratch copy, schematic): 42.9, 45.9, 41.5, 51.2 and 38.8 mV before, 42.1, 45.6, 42.6, 48.9 and 44.4 mV after.
 Without mismatch the two designs gave 47.4 and 49.9 mV at fs_cold (``signal`` bench, single runs), so the wider fingers add about 2.5 mV, likely through the larger drains on the tails, which the NMOS pair couples to the inputs before SAE (not isolated by a run); the changes of both signs and up to 5.6 mV per sample come on top of that, as the fixed seeds' draws change with the fingers too.
-So the row is met on the five fixed seeds with 2.1 mV to spare, not for any draw, and the work of "What is left" stands: a run at review with another draw at ss_cold gave 25.2 to 75.0 mV, and the extracted section without mismatch gave 35.7 mV at ss_cold (signoff/pending, section_layout).
+So the row is met on the five fixed seeds with 2.1 mV to spare, not for any draw, and the work of "What is left" stands: a run at review with another draw at ss_cold gave 25.2 to 75.0 mV, and the extracted section without mismatch gave 35.7 mV at ss_cold on the drawing before the wider fingers and 30.8 mV on that of commit 87bdddd (signoff/pending, section_layout).
+Ten draws of the design of commit 3ebd95e (seeds 1 to 10, the first five being CI's) gave a worst signal of 42.1 to 50.2 mV at fs_cold and 56.3 to 70.2 mV at ss_cold (``signal`` bench, ``--samples 10``, schematic), so the five draws beyond CI's also meet the row there, with 4.3 mV to spare at fs_cold and 18.3 mV at ss_cold.
+The margin at fs_cold stays thin, and the solver's default tolerance reads it 0.5 to 2.8 mV low (design notes, "Solver time of the column group").
 
 On the extracted section
 ------------------------

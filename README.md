@@ -91,11 +91,10 @@ line's kick, is 0.221 at ff_hot, 0.245 at tt and 0.272 at ss_cold against the pl
 stays pending: the drawn sub-bitline is about 30 fF against the plan's 20 fF
 (doc/attempts/transfer_ratio.rst), and the amplifier and precharge pair couple their two inputs
 by 1.81 fF. With the section extracted in place of its schematic (single runs of `signoff sim`
-without mismatch), the signal row gives 47.8 mV at tt against 83.3 mV on the schematic; on the
-drawing before the wider tail fingers the function pattern read 72 of 72 at tt, ff_hot and sf_hot
-but 65 at ss_cold and 70 at fs_cold, the signal row gave 35.7 mV at ss_cold, and access 24.0 ns
-at ss_cold. signoff/mldram.toml keeps the schematic until the drawn section meets its budget
-(doc/attempts/signal.rst).
+without mismatch), the function pattern reads 65 of 72 at ss_cold and 70 at fs_cold, the signal
+row gives 47.8 mV at tt (83.3 mV on the schematic), 30.8 mV at ss_cold and 31.8 mV at fs_cold, and
+access is 24.0 ns at ss_cold. signoff/mldram.toml keeps the schematic until the drawn section
+meets its budget (doc/attempts/signal.rst).
 
 Project rows hold the word line driver at its weakest case (fs, VDD 1.62 V, VPP 3.6 V, -40 C
 and 85 C: rise 0.74 ns, fall 1.25 ns against 2 ns, full VPP, no static current) and the switch

@@ -1,93 +1,93 @@
 CPU time of sign-off
 ====================
 
-Written by tools/cpu_time.py from the .ci/run of commit 1857bce on a clean clone (8 cores; two other simulations at the lowest priority alongside from its 10th to its 45th minute).
-The whole of .ci/run took 289.3 minutes of processor time (user and system, from the shell's
+Written by tools/cpu_time.py from the .ci/run of commit 46a6594 on a clean clone (8 cores, no other work on the machine).
+The whole of .ci/run took 238.2 minutes of processor time (user and system, from the shell's
 `times`) against the budget of 200 CPU-minutes.
 Each simulation runs on one thread, so the time from a run's command to its last output bounds its CPU
-time; with every core busy a run also waits for memory. These bounds, run by run, add up to 328.5 minutes.
+time; with every core busy a run also waits for memory. These bounds, run by run, add up to 251.8 minutes.
 
 ================================= ================================= ========
 Bench                             Run                               Minutes
 ================================= ================================= ========
-access                            ss_cold                               1.11
-access (all)                                                            1.11
+access                            ss_cold                               0.90
+access (all)                                                            0.90
 control_driver                    ff_hot                                0.02
-control_driver                    fs_cold                               0.03
-control_driver                    sf_hot                                0.03
-control_driver                    ss_cold                               0.03
-control_driver                    tt                                    0.03
-control_driver (all)                                                    0.13
-droop                             ff_hot                                0.06
-droop (all)                                                             0.06
-energy                            tt                                    1.61
-energy (all)                                                            1.61
-fault minimum_access_length       ff_hot                                0.03
-fault minimum_access_length (all)                                       0.03
-fault storage_diffusion           ff_hot                                0.05
-fault storage_diffusion (all)                                           0.05
-function                          ff_hot                               21.33
-function                          fs_cold                              21.47
-function                          sf_hot                               20.05
-function                          ss_cold                              20.04
-function                          tt                                   20.53
-function (all)                                                        103.43
+control_driver                    fs_cold                               0.02
+control_driver                    sf_hot                                0.02
+control_driver                    ss_cold                               0.02
+control_driver                    tt                                    0.02
+control_driver (all)                                                    0.11
+droop                             ff_hot                                0.05
+droop (all)                                                             0.05
+energy                            tt                                    1.50
+energy (all)                                                            1.50
+fault minimum_access_length       ff_hot                                0.04
+fault minimum_access_length (all)                                       0.04
+fault storage_diffusion           ff_hot                                0.04
+fault storage_diffusion (all)                                           0.04
+function                          ff_hot                               12.66
+function                          fs_cold                              12.98
+function                          sf_hot                               11.94
+function                          ss_cold                              12.22
+function                          tt                                   13.20
+function (all)                                                         62.99
 reset                             tt                                    0.01
 reset (all)                                                             0.01
-signal                            ff_hot_sample_1                       3.46
-signal                            ff_hot_sample_2                       3.64
-signal                            ff_hot_sample_3                       3.79
-signal                            ff_hot_sample_4                       3.81
-signal                            ff_hot_sample_5                       3.79
-signal                            fs_cold_sample_1                      3.45
-signal                            fs_cold_sample_2                      3.66
-signal                            fs_cold_sample_3                      3.53
-signal                            fs_cold_sample_4                      3.45
-signal                            fs_cold_sample_5                      3.64
-signal                            sf_hot_sample_1                       3.13
-signal                            sf_hot_sample_2                       2.99
-signal                            sf_hot_sample_3                       3.21
-signal                            sf_hot_sample_4                       3.36
-signal                            sf_hot_sample_5                       3.39
-signal                            ss_cold_sample_1                      2.95
-signal                            ss_cold_sample_2                      3.80
-signal                            ss_cold_sample_3                      3.91
-signal                            ss_cold_sample_4                      3.72
-signal                            ss_cold_sample_5                      3.26
-signal                            tt_sample_1                           5.37
-signal                            tt_sample_2                           5.35
-signal                            tt_sample_3                           5.56
-signal                            tt_sample_4                           3.35
-signal                            tt_sample_5                           3.45
-signal (all)                                                           92.99
-trim                              ff_hot_sample_1                       4.89
-trim                              ff_hot_sample_2                       4.98
-trim                              ff_hot_sample_3                       4.94
-trim                              ff_hot_sample_4                       4.95
-trim                              ff_hot_sample_5                       4.77
-trim                              fs_cold_sample_1                      5.29
-trim                              fs_cold_sample_2                      5.15
-trim                              fs_cold_sample_3                      5.26
-trim                              fs_cold_sample_4                      5.34
-trim                              fs_cold_sample_5                      5.33
-trim                              sf_hot_sample_1                       5.27
-trim                              sf_hot_sample_2                       5.00
-trim                              sf_hot_sample_3                       4.94
-trim                              sf_hot_sample_4                       4.51
-trim                              sf_hot_sample_5                       4.46
-trim                              ss_cold_sample_1                      5.98
-trim                              ss_cold_sample_2                      5.77
-trim                              ss_cold_sample_3                      6.05
-trim                              ss_cold_sample_4                      6.00
-trim                              ss_cold_sample_5                      5.67
-trim                              tt_sample_1                           4.85
-trim                              tt_sample_2                           4.85
-trim                              tt_sample_3                           4.91
-trim                              tt_sample_4                           4.86
-trim                              tt_sample_5                           5.01
-trim (all)                                                            129.02
+signal                            ff_hot_sample_1                       2.46
+signal                            ff_hot_sample_2                       2.42
+signal                            ff_hot_sample_3                       2.37
+signal                            ff_hot_sample_4                       2.26
+signal                            ff_hot_sample_5                       2.25
+signal                            fs_cold_sample_1                      1.93
+signal                            fs_cold_sample_2                      2.42
+signal                            fs_cold_sample_3                      2.42
+signal                            fs_cold_sample_4                      2.22
+signal                            fs_cold_sample_5                      2.09
+signal                            sf_hot_sample_1                       2.53
+signal                            sf_hot_sample_2                       3.13
+signal                            sf_hot_sample_3                       2.72
+signal                            sf_hot_sample_4                       2.87
+signal                            sf_hot_sample_5                       3.51
+signal                            ss_cold_sample_1                      2.36
+signal                            ss_cold_sample_2                      2.16
+signal                            ss_cold_sample_3                      2.20
+signal                            ss_cold_sample_4                      2.55
+signal                            ss_cold_sample_5                      2.06
+signal                            tt_sample_1                           2.31
+signal                            tt_sample_2                           2.52
+signal                            tt_sample_3                           2.36
+signal                            tt_sample_4                           2.68
+signal                            tt_sample_5                           2.50
+signal (all)                                                           61.30
+trim                              ff_hot_sample_1                       4.67
+trim                              ff_hot_sample_2                       4.63
+trim                              ff_hot_sample_3                       4.58
+trim                              ff_hot_sample_4                       4.65
+trim                              ff_hot_sample_5                       4.73
+trim                              fs_cold_sample_1                      4.91
+trim                              fs_cold_sample_2                      4.94
+trim                              fs_cold_sample_3                      5.10
+trim                              fs_cold_sample_4                      4.89
+trim                              fs_cold_sample_5                      5.03
+trim                              sf_hot_sample_1                       4.80
+trim                              sf_hot_sample_2                       4.73
+trim                              sf_hot_sample_3                       4.60
+trim                              sf_hot_sample_4                       4.41
+trim                              sf_hot_sample_5                       3.90
+trim                              ss_cold_sample_1                      5.96
+trim                              ss_cold_sample_2                      5.66
+trim                              ss_cold_sample_3                      5.37
+trim                              ss_cold_sample_4                      5.37
+trim                              ss_cold_sample_5                      5.32
+trim                              tt_sample_1                           5.20
+trim                              tt_sample_2                           5.33
+trim                              tt_sample_3                           5.46
+trim                              tt_sample_4                           5.58
+trim                              tt_sample_5                           5.00
+trim (all)                                                            124.84
 wordline_driver                   fs_cold_temp_-40_vdd_1.62_vpp_3.6     0.02
 wordline_driver                   fs_cold_temp_85_vdd_1.62_vpp_3.6      0.02
-wordline_driver                   tt                                    0.03
-wordline_driver (all)                                                   0.07
+wordline_driver                   tt                                    0.02
+wordline_driver (all)                                                   0.06
 ================================= ================================= ========

@@ -65,7 +65,7 @@ Characteristics
 ---------------
 
 Worst values over the corners and samples named; ``signoff run`` on the schematic, as run by
-``.ci/run`` on a clean clone of commit 1857bce.
+``.ci/run`` on a clean clone of commit 46a6594.
 
 .. list-table::
    :header-rows: 1
@@ -151,9 +151,13 @@ Worst values over the corners and samples named; ``signoff run`` on the schemati
      - tt
      - 
    * - Transfer ratio of a sub-bitline of the extracted section, without the word line's kick
-     - 0.220 (0.245 tt, 0.271 ss_cold)
+     - 0.221 (0.245 tt, 0.272 ss_cold)
      - ff_hot (cap low), ``signoff/section.toml``
      - 0.29 (plan)
+   * - Worst-level signal, extracted section, no mismatch
+     - 47.8, 30.8 and 31.8 mV
+     - tt, ss_cold and fs_cold, single runs
+     - 40 mV
    * - Restored level error, worst level
      - 57 mV (level 3)
      - tt

@@ -66,7 +66,7 @@ estimates (see signoff/pending).
 
 Every figure is the worst over the corners and fixed-seed mismatch samples that the row
 names, from `signoff run signoff/mldram.toml` on the schematic (the drawn section is not yet
-within its sub-bitline budget), as run by `.ci/run` on a clean clone of commit 1857bce. The
+within its sub-bitline budget), as run by `.ci/run` on a clean clone of commit 46a6594. The
 specification's limits are those of signoff/mldram.limits.toml.
 
 | Row | Limit | Result | Bench, corner | Status |
@@ -103,9 +103,9 @@ control drivers (edges 0.33 ns, skew 75 ps at ss_cold). The transfer ratio of a 
 current is 0.41 uA, and the trim LSB at 1.8 V and 27 C is 2.3 to 2.7 mV in section L, 3.6 to
 5.0 mV in C and 4.6 to 5.2 mV in R (tt). The trim figures are those of a converged solution
 (relative tolerance 1e-4); the runs before commit cc52f34 took them at the simulator's default
-and carried errors of up to 5.7 mV. The whole CI run took 289.3 CPU-minutes by the shell's
+and carried errors of up to 5.7 mV. The whole CI run took 238.2 CPU-minutes by the shell's
 `times`, over the 200 that a 2-core machine needs to stay within CI's 120 minutes
-(doc/cpu_time.rst); that is open. Looser solver tolerances were measured and not used, because
+(doc/cpu_time.rst), half of it in the trim's 25 runs; that is open. Looser solver tolerances were measured and not used, because
 they change the function pattern's reads and the trim's offsets (doc/design_notes.rst).
 Design failures and their fixes are in doc/design_notes.rst, the review findings in
 doc/design_review.rst, the datasheet in doc/datasheet.rst, the signal and trim attempts in

@@ -74,12 +74,11 @@ proc rail {name contact diffusion y} {
 
 # the generator's contact pads are narrower than a via, so a via on a pad gets
 # its own metal1 and metal2 with the extra 0.03 um enclosure in y
-proc via1 {x y {landing 1}} {
+proc via1 {x y {landing {metal1 metal2}}} {
     set half [expr {$::via / 2}]
     set long [expr {$half + 0.03}]
-    if {$landing} {
-        rect metal1 [expr {$x - $half}] [expr {$y - $long}] [expr {$x + $half}] [expr {$y + $long}]
-        rect metal2 [expr {$x - $half}] [expr {$y - $long}] [expr {$x + $half}] [expr {$y + $long}]
+    foreach layer $landing {
+        rect $layer [expr {$x - $half}] [expr {$y - $long}] [expr {$x + $half}] [expr {$y + $long}]
     }
     rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
@@ -136,9 +135,8 @@ foreach x [list $xleft $xright] {
     rect metal2 [expr {$x - $strap / 2}] [expr {$ynmos - $via / 2}] [expr {$x + $strap / 2}] [expr {$ypmos + $via / 2}]
     via1 $x $ynmos
     via1 $x $ypmos
-    via1 $x [expr {$yvblp + $via / 2}] 0
-    # the strap is narrower than a via, so this one gets its own metal2
-    rect metal2 [expr {$x - $via / 2}] [expr {$yvblp - 0.03}] [expr {$x + $via / 2}] [expr {$yvblp + $via + 0.03}]
+    # the strap is narrower than a via, so this one lands on metal2 of its own
+    via1 $x [expr {$yvblp + $via / 2}] metal2
 }
 
 # checks and outputs

@@ -156,7 +156,7 @@ Worst values over the corners and samples named; ``signoff run`` on the schemati
      - 0.29 (plan)
    * - Worst-level signal, extracted section, no mismatch
      - 47.8, 30.8 and 31.8 mV
-     - tt, ss_cold and fs_cold, single runs
+     - tt, ss_cold and fs_cold, single runs of ``signoff sim`` on the drawing of commit 87bdddd
      - 40 mV
    * - Restored level error, worst level
      - 57 mV (level 3)

@@ -214,6 +214,10 @@ In Magic's extraction nearly every wire here costs 75 to 80 aF/um on whichever m
 Measured on the array alone and not kept: without the REF climbs (LVS broken) T and B fall from 8.6 to 6.2 to 6.6 fF; climbs moved east of the control lines raise them to 9.5 to 9.8 fF; a sub-bitline on metal 4 over the cells raises T to 9.1 fF and M to 7.0 fF; moving the line 0.1 um toward or away from the plate sheet changes nothing; latch rows 0.5 um further apart raise the amplifier's nodes by 0.13 to 0.2 fF.
 The remaining 6.4 fF a line at tt therefore needs the new floorplan and the smaller latch input above, not a tidier drawing of this one.
 
+The drawn amplifier and precharge pair also couple each amplifier's two inputs, which carry the data and the reference groups while charge is shared, by 1.81 fF (1.13 fF in the amplifier, 0.57 fF in the precharge pair, blocks extracted alone).
+The same coupling added to the schematic lowers the worst signal at tt from 83.3 to 74.1 mV (``signal`` bench, tt, without mismatch), about a quarter of what the extracted section loses (doc/attempts/signal.rst).
+A grounded shield in the amplifier took its share to 0.76 fF but added more to each node than it saved, and none fits in the precharge pair, so the fix is left to the next drawing of both blocks, with the inputs apart from each other.
+
 The bench that reported 0.32 at ff_hot before took the line's step when the word line opened the cell, which also holds the word line's kick through the access device and the wiring (46 mV of the step at tt from the devices alone, 64 mV drawn).
 That kick does not depend on the stored level, so the bench now runs two copies of the section, one with the cell at level 3 and one at VBLP, and takes the difference.
 The drawn data lines receive about three times the kick of the reference lines through RW1, which a read sees as an offset between data and reference.

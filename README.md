@@ -91,7 +91,7 @@ line's kick, is 0.221 at ff_hot, 0.245 at tt and 0.272 at ss_cold against the pl
 stays pending: the drawn sub-bitline is about 30 fF against the plan's 20 fF
 (doc/attempts/transfer_ratio.rst), and the amplifier and precharge pair couple their two inputs
 by 1.81 fF. With the section extracted in place of its schematic (single runs of `signoff sim`
-without mismatch), the function pattern reads 65 of 72 at ss_cold and 70 at fs_cold, the signal
+without mismatch, on the drawing of commit 87bdddd), the function pattern reads 65 of 72 at ss_cold and 70 at fs_cold, the signal
 row gives 47.8 mV at tt (83.3 mV on the schematic), 30.8 mV at ss_cold and 31.8 mV at fs_cold, and
 access is 24.0 ns at ss_cold. signoff/mldram.toml keeps the schematic until the drawn section
 meets its budget (doc/attempts/signal.rst).

@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCHES := function signal trim access droop energy wordline_driver control_driver
 
 # make all builds what sign-off reads; each bench target runs one bench at one corner
-.PHONY: all logic tests ci signoff pending sweeps crossed layout $(BENCHES) clean
+.PHONY: all logic tests ci signoff pending sweeps crossed layout flow $(BENCHES) clean
 
 all: logic layout build/gen/signal_measures.spice build/gen/section_drawn.spice
 
@@ -55,6 +55,10 @@ layout:
 	  $(MAGIC) layout/$$block.tcl < /dev/null > build/layout/$$block.log 2>&1 || exit 1; \
 	  test -s build/layout/$$block/$$block.gds || { tail -5 build/layout/$$block.log; exit 1; }; \
 	done
+
+# the sequencer through the stock flow on sky130hd, and its timing one library at a time, into build/flow
+flow:
+	flow/run.sh
 
 ci:
 	bash .ci/run

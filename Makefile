@@ -3,9 +3,9 @@ CORNER ?= tt
 BENCHES := function signal trim access droop energy wordline_driver control_driver
 
 # make all builds what sign-off reads; each bench target runs one bench at one corner
-.PHONY: all logic tests ci signoff pending sweeps crossed layout flow $(BENCHES) clean
+.PHONY: all logic tests ci signoff pending sweeps crossed layout flow maps $(BENCHES) clean
 
-all: logic layout build/gen/signal_measures.spice build/gen/section_drawn.spice
+all: logic model layout build/gen/signal_measures.spice build/gen/section_drawn.spice
 
 # the drawn section's schematic for LVS: design/section.spice without its estimated wire, which only the
 # schematic simulation of signoff/mldram.toml carries
@@ -21,12 +21,15 @@ build/gen/signal_measures.spice: tools/signal_measures.tcl
 	tclsh $< > $@
 
 include mk/logic.mk
+include mk/model.mk
 
 $(BENCHES): all
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 tests: logic
 	tclsh tests/trim/run.tcl
+	tclsh tests/model/bench.tcl
+	tclsh tests/model/characterise.tcl
 	python3 tests/cpu_time/run.py
 	vvp -n build/logic/sequencer_tb.vvp +strict
 
@@ -38,6 +41,14 @@ pending:
 
 sweeps:
 	tools/sweeps/access_length.sh build/sweeps/access_length | tee doc/sweeps/access_length.txt
+
+# the model's whole-array maps at every corner, plotted for the datasheet, outside CI
+MAP_CORNERS := tt ss_cold ff_hot fs_cold sf_hot
+maps: all
+	for corner in $(MAP_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/maps/$$corner || exit 1; \
+	done
+	python3 tools/map_plot.py build/maps doc/plots
 
 # each block's shortest bench at the crossings of supply, temperature and passives, outside CI
 CROSSED_BENCHES ?= wordline_driver control_driver droop access trim

@@ -1,13 +1,81 @@
 mldram datasheet
 ================
 
-mldram stores two bits in each 1T1C cell as one of four levels and reads them with Birk's
-charge-sharing scheme. A bank has 16 column groups of 48 columns and 12 data rows (1152 bits),
-and the macro has eight banks (9216 bits). One row access activates the 48 cells of one bank
-row. This datasheet describes the column group, which is the circuit that is simulated and
-signed off. Every figure below is from ``signoff run signoff/mldram.toml`` on the schematic
-(the drawn section's sub-bitline is over the plan's budget, so that configuration still
-simulates the schematic), at the corner named, unless stated otherwise.
+mldram is a multilevel 1T1C DRAM macro on SKY130 for a microwatt sensor hub. Each cell holds two
+bits as one of four levels (0, 1/3, 2/3 and 1 of VDD), read with Birk's charge-sharing scheme:
+dummy cells and switches make local references at 1/6, 1/2 and 5/6 of VDD, three trimmed sense
+amplifiers compare a cell's shared charge with all three at once, and the thermometer code is
+decoded to two bits.
+
+Features
+--------
+
+- 9216 bits in eight banks of 16 column groups; a bank has 48 columns and 12 data rows.
+- Two bits a cell, 30 fF MIM cell (cap_mim_m3_1) with a thick-oxide access device on a word line
+  at VPP.
+- 125 ns read-restore or write cycle at 200 MHz; read access 22.0 ns at ss_cold.
+- Three local references made in every cycle by charge sharing, so no reference voltage is
+  distributed.
+- Full CMOS latch sense amplifiers with a 4-bit signed tail-finger trim each, set in production.
+- One SystemVerilog sequencer (rtl/sequencer.sv), hardened by the stock OpenROAD flow at 200 MHz.
+- A timed real-number SystemVerilog model of the whole macro (model/mldram.sv), characterised at
+  each corner, with whole-array retention and level-error maps.
+
+Block diagram
+-------------
+
+::
+
+               clk  mode section row wdata            rdata  busy
+                |    |     |      |    |                ^      ^
+             +--v----v-----v------v----v----------------+------+--+
+             |  sequencer: 25-step read/write cycle, trim cycle,   |
+             |  thermometer code, complement rows                  |
+             +---+----------------+----------------+--------^------+
+                 | 24 word lines  | GEN REF SWT    | D x9   | Q x9
+           +-----v-----+    +-----v-----+          |        |
+           | wordline  |    | control   |          |        |
+           | drivers   |    | drivers   |          |        |
+           | (to VPP)  |    | (TG pairs)|          |        |
+           +-----+-----+    +-----+-----+          |        |
+                 |                |                |        |
+    bitline  +---v----------------v----------------v--------+----+
+    ---------| section L (VDD/6) | section C (VDD/2) | section R |
+     SWT0/1  | 12 data, 6 dummy  | cells, 3 trimmed  | (5VDD/6)  |
+             | amplifiers, 3 precharge pairs each    |           |
+             +-------------------+-------------------+-----------+
+
+A column group is three sections (L, C and R) along one bitline. Each section has three
+sub-bitline pairs (columns T, M and B), four data rows, the dummy rows RW0, RW1, GW0 and GW1, and
+three amplifiers. A row access activates one bank row of 48 cells.
+
+Pins
+----
+
+=============== ========= =====================================================================
+Pin             Direction Function
+=============== ========= =====================================================================
+clk             in        200 MHz clock, one cycle step a period
+rst_n           in        asynchronous reset, low active; leaves PRE, EQ and ISO on
+start           in        takes a command at a rising edge
+mode[1:0]       in        0 read, 1 write, 2 trim
+section[1:0]    in        0 L, 1 C, 2 R
+row[1:0]        in        data row of the section; odd rows are complement rows
+wdata[5:0]      in        levels of columns T (bits 1:0), M (3:2) and B (5:4)
+rdata[5:0]      out       levels read, same order, valid from step 16 of the cycle
+busy            out       high while a cycle runs
+TRIM_s_x[3:0]   in        static trim code of amplifier x of section s (bit 3 sign, 2 to 0
+                          magnitude)
+VDD             supply    core supply, 1.62 to 1.98 V
+VPP             supply    word line supply, 3.0 to 3.6 V
+VBLP            supply    bitline precharge, VDD/2, from the chip
+VSS             supply    ground
+=============== ========= =====================================================================
+
+A cycle is taken when ``start`` is high at a rising edge of ``clk`` and the sequencer is idle or
+in the last step of a cycle, so cycles can follow back to back. A write cycle reads the old data
+first and returns it on ``rdata``. The trim cycle takes 16 steps, and its nine comparator outputs
+are read by the trim procedure.
 
 Operating conditions
 --------------------
@@ -22,7 +90,8 @@ Temperature  -40 C        27 C         85 C
 Clock        --           200 MHz      200 MHz
 ============ ============ ============ ============
 
-VBLP and VPP come from the chip. The corners of sign-off combine these as follows.
+The corners of sign-off combine these as follows. In the kit's models fs has slow NMOS and fast
+PMOS, and sf the reverse.
 
 ======== ======= ====== ===== ====== ========
 Corner   Process VDD    VPP   Temp   Passives
@@ -34,158 +103,366 @@ fs_cold  fs      1.98   3.0   -40    typical
 sf_hot   sf      1.62   3.6   85     low
 ======== ======= ====== ===== ====== ========
 
-In the kit's models fs has slow NMOS and fast PMOS, and sf the reverse.
+Cycle timing
+------------
 
-Interface
----------
+One step is one clock period (5 ns). The diagram shows a read or write of a true (even) row, one
+character a step (``#`` asserted). A complement row swaps SWT0 with SWT1, REF0 with REF1, RW0 with
+RW1 and GW0 with GW1. Every hand-over between switches is break-before-make, a full step apart.
+``rdata`` is sampled at the start of step 16.
 
-The sequencer (rtl/sequencer.sv) is the macro's logic port. A cycle is taken when ``start``
-is high at a rising edge of ``clk`` and the sequencer is idle or in the last step of a cycle.
+::
 
-=========== ========= ========================================================================
-Port        Direction Function
-=========== ========= ========================================================================
-clk         in        200 MHz clock, one cycle step a period
-rst_n       in        asynchronous reset, low active; leaves PRE, EQ and ISO on
-start       in        takes a command at a rising edge
-mode[1:0]   in        0 read, 1 write, 2 trim
-section[1:0] in       0 L, 1 C, 2 R
-row[1:0]    in        data row of the section; odd rows are complement rows
-wdata[5:0]  in        levels of columns T (bits 1:0), M (3:2) and B (5:4)
-rdata[5:0]  out       levels read, same order, valid from step 16 of the cycle
-busy        out       high while a cycle runs
-=========== ========= ========================================================================
+    step                 0    5    10   15   20
+    PRE, EQ              _______##_______________#
+    ISO                  _______######____##_____#
+    GEN                  _##______________________
+    REF0                 ____####_________________
+    REF1                 ____#########____________
+    SWT0                 _______######_______###__
+    SWT1                 _______#_________________
+    every RW and GW row  _#####___________________
+    RW1 (reference)      __________#####__________
+    WL (addressed)       __________############___
+    RW0, GW0 (balance)   _________________#####___
+    SAE                  ______________#########__
+    WE (write)           ________________##_______
 
-A read or write cycle takes 25 steps (125 ns). A write cycle reads the old data first and
-returns it on ``rdata``. The trim cycle takes 16 steps, and its nine comparator outputs are
-read by the trim procedure. The trim codes are static inputs of the core (TRIM3 sign, TRIM2
-to TRIM0 magnitude), one code an amplifier.
+=========== ===== ==================================================================
+Phase       Steps Action
+=========== ===== ==================================================================
+Generate    0-2   every dummy row and sub-bitline to its VDC (L: VSS, VBLP, VSS; C: VSS,
+                  VBLP, VDD; R: VDD, VBLP, VDD)
+Share       3-5   REF0 and REF1 share each section to VDD/6, VDD/2 or 5VDD/6
+Precharge   6-7   the dummy rows close, trapping the references; every line to VBLP
+Split       8-9   true lines joined along the bitline, complement lines across the section
+Signal      10-12 the cell shares over three true lines, each reference over three
+                  complement lines
+Isolate     13    SWT0, REF1 and ISO open
+Sense       14-15 nine latches resolve
+Write       16    WE forces the new code into the latches (write cycles)
+Drive       17-18 every true line and its one cell at the code's rail
+Restore     19-21 three equal units share to k/3 of VDD
+Close       22-24 word line off, then SWT0 and the amplifiers, then PRE and ISO
+=========== ===== ==================================================================
 
 Characteristics
 ---------------
 
-Worst values over the corners and samples named; ``signoff run`` on the schematic, as run by
-``.ci/run`` on a clean clone of commit 46a6594.
+Every locked row of the specification, with the worst figure over the corners and fixed-seed
+mismatch samples that it names. Figures marked schematic come from ``signoff run
+signoff/mldram.toml`` on the blocks' schematics with the estimated wire, as run by ``.ci/run`` on
+a clean clone of the commit that doc/cpu_time.rst names; model figures from the same run's ``model`` bench, whose
+parameters are characterised on the schematic at each corner. The drawn section is not yet
+simulated in this configuration (see Pending items).
 
 .. list-table::
    :header-rows: 1
+   :widths: 30 12 20 18 10
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Where
+     - Netlist
+   * - Pattern written and read back (function_tt)
+     - 72 reads
+     - 72
+     - tt
+     - schematic
+   * - The same at every corner (function_corners)
+     - 72 reads
+     - 72
+     - all five corners
+     - schematic
+   * - Worst-level signal before sense (signal)
+     - at least 40 mV
+     - 42.1 mV
+     - fs_cold, sample 1 of 5
+     - schematic
+   * - Amplifier offset after trim (offset_trimmed)
+     - at most 4 mV
+     - @TRIM_TT@
+     - tt, 5 samples
+     - schematic
+   * - Residual offset at the corner (offset_trimmed_corners, stretch)
+     - 4 mV
+     - @TRIM_SS@
+     - ss_cold, 5 samples
+     - schematic
+   * - Offset before trim (offset_untrimmed, reported)
+     - none
+     - @UNTRIM@
+     - all corners, 5 samples
+     - schematic
+   * - Read access, word line to latched code (access)
+     - at most 30 ns
+     - 22.0 ns
+     - ss_cold
+     - schematic
+   * - Top-level droop in 50 us, line at 0 V (droop)
+     - at most 100 mV
+     - 46.9 mV
+     - ff_hot
+     - schematic
+   * - The same in 200 us (droop_200us, stretch)
+     - 100 mV
+     - 185 mV (missed)
+     - ff_hot
+     - schematic
+   * - Read-restore cycle energy (energy)
+     - at most 8 pJ
+     - 4.97 pJ
+     - tt
+     - schematic
+   * - Model against transistors, worst-level signal (model_signal)
+     - at most 10 mV
+     - 6.3 mV (model 71.0, transistors 77.3 mV)
+     - ff_hot
+     - model and schematic
+   * - Self-checking sequencer bench around the model (logic_bench)
+     - 0 failures
+     - 0 of 360 checked reads and 374 cycles
+     - Icarus
+     - model, nominal
+   * - Outputs unknown after reset (logic_reset)
+     - 0
+     - 0
+     - Icarus
+     - RTL
+   * - Route and antenna violations (flow_violations)
+     - 0
+     - 0
+     - stock flow, sky130hd
+     - routed block
+   * - Worst slack, slow library with 5% derate (flow_slack_slow)
+     - at least 0 ns
+     - 0.322 ns (setup)
+     - ss, -40 C, 1.60 V
+     - routed block
+   * - Worst slack, fast library with 5% derate (flow_slack_fast)
+     - at least 0 ns
+     - 0.287 ns (hold)
+     - ff, -40 C, 1.95 V
+     - routed block
+   * - Derate in both timing corners (flow_derate)
+     - at least 5%
+     - 5%
+     - both libraries
+     - routed block
+   * - Drawn section area (section_area, stretch)
+     - none
+     - 3354.9 um2 (pending in this configuration)
+     - ``signoff/section.toml``
+     - drawn
+
+Other figures
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 25 15
 
    * - Quantity
      - Value
      - Where
-     - Limit
-   * - Read access, word line to latched code
-     - 22.0 ns
-     - ss_cold
-     - 30 ns
+     - Netlist
    * - Cycle time, read or write
      - 125 ns
      - every corner
      - 
-   * - Read-restore energy, column group with its share of the row drivers
-     - 4.97 pJ
-     - tt
-     - 8 pJ
-   * - of which core (cells, lines, amplifiers, VBLP at VDD)
+   * - of the cycle energy, core (cells, lines, amplifiers, VBLP at VDD)
      - 1.75 pJ
      - tt
-     - 
+     - schematic
    * - Idle supply current, column group
      - 0.41 uA
      - tt
+     - schematic
+   * - Worst-level signal, five samples
+     - 82.5, 56.3, 76.9, 42.1, 64.9 mV
+     - tt, ss_cold, ff_hot, fs_cold, sf_hot
+     - schematic
+   * - Worst-level signal without mismatch, model and transistors
+     - 79.9/83.3, 72.2/68.0, 71.0/77.3, 54.7/49.9, 61.1/66.3 mV
+     - tt, ss_cold, ff_hot, fs_cold, sf_hot
+     - model, schematic
+   * - Retention, worst cell of the array, line at its worst state (project row, at least 50 us)
+     - 140 us
+     - ff_hot
+     - model
+   * - 
+     - 46 us
+     - sf_hot (reported)
+     - model
+   * - Retention, worst cell, array idle (lines at VBLP)
+     - 204 us at ff_hot, 65 us at sf_hot, 11.3 ms at tt
      - 
-   * - Worst-level signal before sense
-     - 82.5 mV
-     - tt, 5 samples
-     - 40 mV
-   * - 
-     - 56.3 mV
-     - ss_cold, 5 samples
-     - 40 mV
-   * - 
-     - 76.9 mV
-     - ff_hot, 5 samples
-     - 40 mV
-   * - 
-     - 42.1 mV
-     - fs_cold, 5 samples
-     - 40 mV
-   * - 
-     - 64.9 mV
-     - sf_hot, 5 samples
-     - 40 mV
-   * - Sense amplifier offset after trim
-     - 2.4 mV
-     - tt, 5 samples
-     - 4 mV
-   * - Sense amplifier offset before trim
-     - 9.2 to 21.9 mV
-     - all corners
-     - 
+     - model
+   * - Wrong reads over the array, every cell and level, trimmed residual offsets
+     - 0
+     - every corner
+     - model
+   * - Read access in the model
+     - 25.9 ns
+     - ss_cold
+     - model
    * - Trim LSB at 1.8 V and 27 C, sections L, C and R
-     - 2.3-2.7, 3.6-5.0 and 4.6-5.2 mV
+     - @LSB@
      - tt, 5 samples
-     - 
-   * - Droop of a stored VDD in 50 us
-     - 46.9 mV
-     - ff_hot
-     - 100 mV
-   * - Droop of a stored VDD in 200 us
-     - 185 mV
-     - ff_hot
-     - 100 mV (stretch)
+     - schematic
    * - Cell capacitance
-     - 29.7 fF
+     - 30.1 fF, 25.5 fF at cap low
+     - tt, ff_hot
+     - schematic (model characterisation)
+   * - Transfer ratio r_d (data group) and r_r (reference group), without the row's kick
+     - 0.294 and 0.300
      - tt
-     - 
+     - schematic (model characterisation)
    * - 
-     - 25.1 fF
-     - cap low (ff_hot, sf_hot)
-     - 
-   * - Sub-bitline capacitance (Cbl), schematic with the plan's wire estimate
-     - 22.7 fF
-     - tt
-     - 
-   * - Transfer ratio r
-     - 0.30
-     - tt
-     - 
+     - 0.261 and 0.265
+     - ff_hot (cap low)
+     - schematic (model characterisation)
    * - Transfer ratio of a sub-bitline of the extracted section, without the word line's kick
      - 0.221 (0.245 tt, 0.272 ss_cold)
-     - ff_hot (cap low), ``signoff/section.toml``
-     - 0.29 (plan)
+     - ff_hot, ``signoff/section.toml``
+     - extracted
    * - Worst-level signal, extracted section, no mismatch
      - 47.8, 30.8 and 31.8 mV
      - tt, ss_cold and fs_cold, single runs of ``signoff sim`` on the drawing of commit 87bdddd
-     - 40 mV
+     - extracted
    * - Restored level error, worst level
      - 57 mV (level 3)
      - tt
-     - 
+     - schematic
    * - 
      - 390 mV (level 3)
      - fs_cold
-     - 
+     - schematic
    * - Word line rise and fall, full data row
      - 0.74 and 1.25 ns
      - fs, 1.62 V, 3.6 V
-     - 2 ns
+     - schematic
 
-The trim codes are found at 1.8 V and 27 C on each corner's process, as production trim would
-find them, and the residual is then measured at the corner's own supply and temperature: 1.6 to
-3.8 mV at sf_hot, 2.7 to 3.7 mV at fs_cold, 3.4 to 5.6 mV at ff_hot and 8.5 to 11.5 mV at
-ss_cold (CI run, five samples each). A tail finger moves the offset in proportion to the NMOS
-pair's overdrive, which changes with supply and temperature, so a code that cancels an offset at
-1.8 V and 27 C over- or under-corrects elsewhere, most at 1.62 V and -40 C, where the overdrive is
-least. Section L's range (7 steps of 2.3 to 2.7 mV at tt) covers the largest untrimmed offset of
-the five samples at tt; doc/attempts/trim.rst records the attempts to widen it. The trim figures
-are those of a converged solution (the script runs at a relative tolerance of 1e-4; see the
-design notes).
+The signal row's worst case is at fs_cold, where the access device clips a VDD write by about
+0.4 V and so lowers level 3 against section R's reference. The restored levels sit below k/3 of
+VDD because the word line's fall couples into the storage node (see the design notes).
 
-The restored levels sit below k/3 of VDD because the word line's fall couples into the storage
-node, and at fs_cold because the access device clips a VDD write by about 0.4 V (see the
-design notes). The signal row's worst case is at fs_cold (42.1 mV in one of five samples), where
-that clip lowers level 3 against section R's reference.
+Model
+-----
+
+model/mldram.sv is a timed real-number model of the whole macro. The sequencer drives its column
+group through the same controls as the transistors, and each control edge moves charge between
+real-valued nodes: 18 sub-bitlines, 36 data cells, 18 dummy cells and nine amplifiers.
+
+=============== ===========================================================================
+Phase           Equation
+=============== ===========================================================================
+Generate, Share every dummy cell and line of a section at its VDC, shared through REF; the
+                references are trapped at the ideal share (VDD/6, VDD/2, 5VDD/6) plus the
+                injection that the characterisation measures
+Signal          the cell and the column's three lines as a ladder of capacitors joined by the
+                access device and the horizontal switches, each a conductance g(V), integrated
+                in 0.1 ns steps; the reference likewise across the section through REF; each
+                group then takes the row's measured kick at its level
+Sense           each amplifier decides sign(V_BLT - V_BLC + offset) and resolves after its
+                section's latch time
+Drive, Restore  every line at its latch's rail, shared three ways; when the word line falls
+                the cell holds k VDD/3 plus the measured restore error of level k
+Between cycles  dV/dt = I(V, V_line) / Cs, with the storage node's signed net current
+=============== ===========================================================================
+
+The parameters at a corner are written by model/characterise.tcl from block simulations at that
+corner, within the model bench's own run (cell capacitance, the two groups' transfer ratios, the
+switches' g(V) at five voltages, the references, the kicks and restore errors in a read and two
+writes of the column group, the storage node's net current at each level with the line at VBLP,
+0 V and VDD, the word line delay, each section's latch time, and from eight mismatched instances
+of the amplifier alone at each section's level the untrimmed spread, the trim step at 1.8 V and
+27 C and each instance's shift to the corner). The bench prints every parameter with the deck
+that made it.
+
+The model's worst-level signal on the signal bench's pattern, without mismatch, is within 6.3 mV
+of the transistors' at every corner. Single margins differ by up to about 15 mV. The references
+of the transistors carry a shift that depends on the previous cycle's data, by up to 20 mV
+between two writes, which one kick a section cannot follow, and at ss_cold the transistors'
+data lines are still spread along the bitline (0.92, 0.85 and 0.82 V for a level 2 read) where
+the model's ladder has settled, because the horizontal switch's conductance dips to 2.1 uS near
+0.92 V between two of its five points.
+
+.. figure:: plots/retention_map.png
+
+   Retention of every cell of the array at ff_hot, the worst of its four levels to the reference
+   on either side, each cell's channel leakage drawn from its access device's threshold spread
+   (``model`` bench, ff_hot, parameters characterised on the schematic; plotted by
+   ``tools/map_plot.py`` from the maps that the bench writes, ``make maps``).
+
+.. figure:: plots/level_errors.png
+
+   Worst read margin of every cell over its four levels at each corner, with every amplifier's
+   residual offset after trim and every cell's capacitance drawn from a fixed seed (``model``
+   bench at each corner, the same runs and plot script).
+
+Retention is shortest at sf_hot, not at ff_hot: the channel leakage of the fast NMOS is as high
+there and the references lie closer together at 1.62 V (46 us with the line held at its worst
+state, 65 us with the array idle). The project's retention row is held at ff_hot, the droop
+row's corner; sf_hot is reported. The amplifiers alone give a smaller untrimmed spread (3.5 mV in
+section L at tt, eight instances) than the trim bench measures in place (up to 21.9 mV in 45), so
+the level-error map is optimistic for section L wherever an offset would exceed the trim's range.
+
+Trim
+----
+
+Each amplifier's 4-bit signed code is found in production by tools/trim.tcl, at 1.8 V and 27 C
+on the part's own process. The trim cycle generates and shares the references, then holds REF0
+and REF1 on with SWT off and turns RW0 and RW1 on, so both inputs of every amplifier sit at its
+own section's decision level. The script fires the amplifiers, binary-searches all nine codes
+together, measures both candidates of each search and keeps the one nearer zero, then measures
+the residual of the chosen set again at the corner's own supply and temperature and the
+untrimmed offset.
+
+@TRIM_TEXT@
+
+Area
+----
+
+The drawn section is 70.0 by 47.9 um (3354.9 um2, ``signoff run signoff/section.toml``): its cell
+array is 29.3 by 47.4 um (1389.5 um2 for 12 data cells, which hold 24 bits, and 6 dummy cells),
+each amplifier 15.66 by 34.6 um (541.8 um2) and each precharge pair 2.10 by 4.52 um. That is
+140 um2 a bit for the section's 24 data bits, 58 of them in the array. A bank of 16 column groups
+has 48 sections, so the macro's estimate from the drawn sections alone, before the word line and
+control drivers and the sequencer, is 140 um2 a bit: 6.0 times the chip's 1 kbyte SRAM macro
+(479.78 by 397.5 um, 23.3 um2 a bit) and 8.0 times its 2 kbyte macro (683.1 by 416.54 um,
+17.4 um2 a bit). The sequencer, hardened once for the macro, is 108.35 by 108.35 um with
+4727 um2 of cells.
+
+Planted faults
+--------------
+
+Each is a patch under tests/faults that sign-off applies to a copy and that must make its row fail.
+
+=========================== ======================================== ========================================
+Fault                       Slip                                     Caught by
+=========================== ======================================== ========================================
+minimum_access_length       access device at 0.5 um instead of 0.7   droop row at ff_hot, and the model's
+                                                                     retention row (23.4 us against 50)
+storage_diffusion           storage diffusion ten times too large    not caught (listed miss): the droop
+                                                                     falls to 45.7 mV
+read_without_restore        a plain read closes its word line after  the sequencer testbench's step table,
+                            Sense                                    and the logic bench (96 wrong reads)
+precharge_pmos_width        layout: precharge PMOS drawn narrow      LVS of signoff/section.toml
+section_trim_bits           layout: labels of two trim bits crossed  LVS of signoff/section.toml
+=========================== ======================================== ========================================
+
+Pending items
+-------------
+
+signoff/pending lists what is not met yet. The drawn section passes DRC and LVS, but its
+sub-bitline is about 30 fF with its amplifier and precharge input against the 20.4 fF budget at
+ff_hot, and the amplifier and precharge pair couple their two inputs by 1.81 fF, so this
+configuration still simulates the schematic. With the drawing extracted in place of the schematic
+the signal falls to about 31 mV at ss_cold and fs_cold, so the extracted rows and the section's
+area in this configuration wait for a new drawing. The storage-diffusion fault stays a listed
+miss. The trim bench takes about 3 CPU-minutes a sample against the plan's 1.5.
 
 Figures
 -------
@@ -201,16 +478,10 @@ Figures
    Droop at ff_hot and write clip at fs_cold against the access device length (``make
    sweeps``, cell alone, schematic). The chosen length is 0.7 um.
 
-Area
-----
+.. figure:: plots/flow.png
 
-The drawn section is 70.0 by 47.9 um (3354.9 um2, ``signoff run signoff/section.toml``): its cell
-array is 29.3 by 47.4 um (1389.5 um2 for 12 data cells, which hold 24 bits, and 6 dummy cells),
-each amplifier 15.66 by 34.6 um (541.8 um2) and each precharge pair 2.10 by 4.52 um. That is
-140 um2 a bit for the section's 24 data bits, 58 of them in the array. A bank of 16 column groups
-has 48 sections, so the macro's estimate from the drawn sections alone, before the word line and
-control drivers and the sequencer, is 140 um2 a bit: 6.0 times the chip's 1 kbyte SRAM macro
-(23.3 um2 a bit) and 8.0 times its 2 kbyte macro (17.4 um2 a bit).
+   The sequencer placed and routed by the stock flow on sky130hd (build/flow from ``make flow``,
+   drawn from its GDS by ``tools/flow_plot.py``).
 
 .. figure:: plots/section.png
 

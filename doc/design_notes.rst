@@ -382,3 +382,65 @@ Options measured and not kept:
 * A maximum step of 5 ns: 2% fewer iterations, not kept.
 * A 20 nF capacitor on VDD in place of 200 pF: 30% less time an iteration, because device bypass then holds for most of the array, but it changes the supply that the amplifiers fire from.
 * A slot deck of the amplifiers' side alone: the array's devices take about half of every iteration (scratch copy with the array removed), but the mismatch draws follow the order of the whole deck and fixed sources would stand in for the array, so it was not built.
+
+Model parameters left at their defaults
+---------------------------------------
+
+The first model read its parameter file into SystemVerilog strings and matched the names with a
+case statement on a string. Icarus compared them as zero-width vectors, so every name missed, the
+model ran on its defaults and the signal pattern read every level as 0.
+Names are now read into a vector, compared one by one, and the model stops unless the file gives
+all 84 parameters that it uses.
+
+References that did not settle in the model's Share
+---------------------------------------------------
+
+At ss_cold the vertical switch conducts about 1.2 uS near 0.9 V, so the model's integration of
+Share through REF left section C's reference some 60 mV from its share within the two steps, and
+the model read level 1 against it with 8 mV where the transistors have 79 mV.
+The transistors' trapped level is what the characterisation measures in the cycle's own steps,
+so the model now traps each reference at the ideal share plus that measured injection, as the
+phase's equation reads, and no longer at its own unsettled value.
+
+Restore characterised with the lines held
+-----------------------------------------
+
+The first restore deck wrote each level from lines held by GEN and gave -81, -65, -44 and -30 mV
+at ff_hot for levels 0 to 3, against about -29, -30, -43 and -72 mV that the signal bench finds
+in the cycle. The restore error is now taken from two writes of the column group with its latches
+driving the lines through Drive and Restore, each after a full read cycle, because a cycle that
+starts from the operating point reads its data nodes about 20 mV high while the amplifier tails
+recharge from the lines: -22.5, -20.9, -42.3 and -68.5 mV at ff_hot (``model`` bench,
+characterisation on the schematic).
+
+Transfer ratio carrying the row's kick
+--------------------------------------
+
+A VDD cell shared into the data group gives r_d = 0.313 at tt, but that figure holds the word
+line's kick of 16 to 25 mV, which as a ratio turns into about 35 mV of error on the other side
+of VBLP. r_d and r_r are now taken from two cells on opposite sides of VBLP, where the kick
+cancels (0.294 and 0.300 at tt), and the kick is a separate parameter at each data level and at
+each section's reference level, read at the amplifier's nodes after Isolate.
+
+Model against the transistors
+-----------------------------
+
+Without mismatch, the model's worst-level signal on the signal pattern is within 6.3 mV of the
+transistors' at every corner (``model`` bench, all five corners, schematic). Single margins
+differ by up to about 15 mV for two reasons that the model does not follow.
+The transistors' references shift with the previous cycle's data: the two writes of the
+characterisation give reference kicks 11 to 20 mV apart, and one kick a section leaves about
+8 mV in the model's references.
+At ss_cold the horizontal switch dips to 2.1 uS near 0.92 V, between the grid points at 0.891
+and 1.053 V, where log interpolation still overstates it by up to 2.7 times, so the model's
+ladder settles a level 2 read along the bitline (about 0.85 V at every amplifier) where the
+transistors still hold 0.920, 0.853 and 0.816 V.
+
+Retention shortest at sf_hot
+----------------------------
+
+The model finds the array's retention shortest at sf_hot, not at ff_hot where the droop row is
+held: 46 us against 140 us with the line at its worst state (``model`` bench, schematic). The
+fast NMOS leaks about as much at 85 C in both, but at 1.62 V the references lie 0.27 V from each
+level against 0.33 V at 1.98 V. No row of the specification bears on the array's retention, so
+this is reported and the project's row stays at the droop row's corner.

@@ -5,7 +5,8 @@ The plan was reviewed against the specification before design, and a second read
 plan found one more case (rows 1 to 12). A review of the first landing found rows 13, 21 to
 24 and 26, and each change to the architecture since then was reviewed before it was built by
 a reviewer with no part in it, given the specification and the changed plan (rows 14 to 20 and
-25). Each finding below is held by a run of this project. The results are those of ``signoff
+25). A third review, of the model, the logic bench, the flow and the drawn section's revised
+budget, found rows 34 to 40. Each finding below is held by a run of this project. The results are those of ``signoff
 run signoff/mldram.toml`` on the schematic in the CI run of commit 9eb04a7 (the section is not
 assembled from its drawn blocks yet) unless the row says otherwise.
 
@@ -298,3 +299,68 @@ assembled from its drawn blocks yet) unless the row says otherwise.
      - Tail fingers 0.64/1.0 um, which give L seven steps of 2.3 to 2.7 mV.
      - ``trim`` bench at tt, five samples, on the changed design (worst residual 2.79 mV before
        the final CI run; design notes, "Trim range of section L on converged figures").
+   * - 34
+     - serious
+     - Transfer ratio at ff_hot with Cs at 25.1 fF. The drawn line is devices and wire, so it
+       falls only about 3% at cap low (29.5 fF at ff_hot against 30.4 fF at tt), and 0.29 needs at
+       most 20.4 fF at ff_hot; a 24 fF line would give 0.264.
+     - The line's budget is at most 20.4 fF at ff_hot; further ways to shed it are recorded
+       (ISO's own devices, wider spacing, the amplifier on the pitch of its pair, small output
+       gates and write port); the cell stays 30 fF. Open: this belongs to the drawn section.
+     - ``transfer`` bench of signoff/section.toml: 0.221 at ff_hot, 0.245 at tt, 0.272 at ss_cold
+       on the drawing of commit 87bdddd, pending. The signal row on the extracted section at
+       sf_hot has not been run.
+   * - 35
+     - serious
+     - Model against transistors at ss_cold: one time constant for Signal cannot serve, because
+       a horizontal switch is 3 kohm at 0.6 V and about 400 kohm near 0.9 V.
+     - Signal is a ladder of the cell and three lines joined by switches of conductance g(V),
+       from five points a corner (VDD times 0.35, 0.45, 0.5, 0.55 and 0.65), interpolated in
+       log g and integrated in 0.1 ns steps.
+     - ``model`` bench at every corner: model_signal 4.2 mV at ss_cold, worst 6.3 mV at
+       ff_hot (CI run of the commit that doc/cpu_time.rst names). At ss_cold single margins still differ by up to about
+       15 mV, because the switch's dip near 0.92 V (2.1 uS) lies between two grid points
+       (design notes, "Model against the transistors").
+   * - 36
+     - serious
+     - Retention map at ff_hot, idle array: leakage taken with the line at 0 V holds a level-0
+       cell still, but idle lines sit at VBLP, where the channel charges it.
+     - The storage node's signed net current at each level with the line at VBLP, 0 V and VDD,
+       integrated with its sign in closed form between the levels.
+     - ``model`` bench: retention 140 us at ff_hot with the line at its worst state and 204 us
+       idle; 46 and 65 us at sf_hot, which is the worse corner (reported). The retention map in
+       the datasheet.
+   * - 37
+     - serious
+     - Level-error map of section L: a kit matching figure is optimistic against 17.65 mV
+       measured among 15 instances in place at tt, and rescaling the trim step alone misses the
+       residual that codes found at 1.8 V and 27 C leave at ss_cold.
+     - The untrimmed spread, the trim step and each instance's shift to the corner come from a
+       fixed-seed mismatch run of the amplifier alone at each section's level (eight instances a
+       level), and each of the array's 1152 amplifiers takes its code from its own draw.
+     - ``model`` bench at every corner: no wrong read over the array. The amplifier alone gives
+       3.5 mV of spread in section L at tt against about 8 mV in place, so the map is optimistic
+       where an offset would pass the trim's range; recorded in the datasheet.
+   * - 38
+     - serious
+     - CI budget: 238 CPU-minutes in the last recorded run, the trim alone 124.8 (about 5 a
+       sample against 1.5); the model bench and the flow add more.
+     - The trim's probes were cut to about half their cost with the same circuit, tolerance,
+       samples and figures; the model fault runs at one corner; the flow takes about 4
+       CPU-minutes.
+     - doc/cpu_time.rst from the CI run of the commit that doc/cpu_time.rst names: @CPU_ROW@
+   * - 39
+     - minor
+     - A planted circuit fault moves the model and the transistors alike, so model_signal
+       cannot catch it.
+     - The model's fault is judged by the project row on the model's own retention at ff_hot.
+     - Fault minimum_access_length_model: retention 23.4 us against 50 (``signoff sim`` of the
+       model bench on a patched copy, ff_hot), and in the CI run.
+   * - 40
+     - minor
+     - One sequencer addresses one column group (6 data bits, 9 Q inputs), so March C- over a
+       bank would touch only 36 cells.
+     - March C- runs over the column group's 36 cells; the whole array's maps come from the
+       model alone.
+     - ``logic`` bench: 0 failures over 374 cycles and 360 checked reads; the planted
+       read_without_restore gives 96 wrong reads.

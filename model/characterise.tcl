@@ -44,6 +44,9 @@ namespace eval characterise {
     variable level_tolerance 20e-3
 }
 
+# the trim script's line fit, bisection step and netlist scan serve here too
+source [file join $characterise::root tools trim.tcl]
+
 # numbers
 
 proc characterise::finite {name value} {
@@ -228,16 +231,9 @@ proc characterise::bisect_init {windows} {
     return $state
 }
 
-proc characterise::bisect_amplitudes {state} {
-    set result [dict create]
-    dict for {name entry} $state {
-        dict set result $name [expr {([dict get $entry low] + [dict get $entry high]) / 2.0}]
-    }
-    return $result
-}
 
 proc characterise::bisect_update {state decisions differences} {
-    set amplitudes [bisect_amplitudes $state]
+    set amplitudes [trim::bisect_amplitudes $state]
     dict for {name entry} $state {
         foreach table [list $decisions $differences] {
             if {![dict exists $table $name]} { error "no probe result for $name" }
@@ -299,27 +295,6 @@ proc characterise::bisect_offsets {state} {
     return $result
 }
 
-# slope, intercept and largest miss of a straight line through (amplitude, difference) probes
-proc characterise::line_fit {probes} {
-    set count [expr {[llength $probes] / 2}]
-    if {$count < 2} { error "too few probes for a line" }
-    set sum_a 0.0; set sum_d 0.0; set sum_aa 0.0; set sum_ad 0.0
-    foreach {amplitude difference} $probes {
-        set sum_a [expr {$sum_a + $amplitude}]
-        set sum_d [expr {$sum_d + $difference}]
-        set sum_aa [expr {$sum_aa + $amplitude * $amplitude}]
-        set sum_ad [expr {$sum_ad + $amplitude * $difference}]
-    }
-    set spread [expr {$count * $sum_aa - $sum_a * $sum_a}]
-    if {$spread <= 0} { error "probes at one amplitude only" }
-    set slope [expr {($count * $sum_ad - $sum_a * $sum_d) / $spread}]
-    set intercept [expr {($sum_d - $slope * $sum_a) / $count}]
-    set miss 0.0
-    foreach {amplitude difference} $probes {
-        set miss [expr {max($miss, abs($difference - $intercept - $slope * $amplitude))}]
-    }
-    list $slope $intercept $miss
-}
 
 # the step's coupling of every instance, from its probes
 # A slope far from the expected one, or a probe far off the line, means the step or its reading is broken.
@@ -328,7 +303,7 @@ proc characterise::step_lines {state} {
     variable scatter_mv
     set result [dict create]
     dict for {name entry} $state {
-        lassign [line_fit [dict get $entry probes]] slope intercept miss
+        lassign [trim::line_fit [dict get $entry probes]] slope intercept miss
         if {$slope < 0.5 * $coupling_ratio || $slope > 2.0 * $coupling_ratio} {
             error [format "input difference of %s does not follow the step: %.3f V/V against %.3f" \
                        $name $slope $coupling_ratio]
@@ -366,21 +341,10 @@ proc characterise::offset_figures {untrimmed trimmed corner code} {
 
 # decks
 
-proc characterise::defined_subckts {file} {
-    if {$file eq ""} { return {} }
-    set handle [open $file]
-    set text [read $handle]
-    close $handle
-    set names {}
-    foreach {- name} [regexp -all -inline -line {^\s*\.subckt\s+(\S+)} $text] {
-        lappend names [string tolower $name]
-    }
-    return $names
-}
 
 # a design file is needed unless the netlist defines all of its subcircuits
 proc characterise::needed {file defined} {
-    foreach name [defined_subckts $file] {
+    foreach name [trim::defined_subckts $file] {
         if {$name ni $defined} { return 1 }
     }
     return 0
@@ -392,7 +356,7 @@ proc characterise::write_corner_blocks {directory header netlist} {
     variable leaf_cells
     set text ".include $header\n"
     if {$netlist ne ""} { append text ".include $netlist\n" }
-    set defined [defined_subckts $netlist]
+    set defined [trim::defined_subckts $netlist]
     foreach cell $leaf_cells {
         set file [file join $root design $cell.spice]
         if {[needed $file $defined]} { append text ".include $file\n" }
@@ -409,7 +373,7 @@ proc characterise::place_deck {name directory netlist} {
     set handle [open [file join $root benches model $name]]
     set text [read $handle]
     close $handle
-    set defined [defined_subckts $netlist]
+    set defined [trim::defined_subckts $netlist]
     set lines {}
     foreach line [split $text \n] {
         if {[regexp {^\.include\s+\$ROOT/(\S+)} $line -> relative]} {
@@ -581,7 +545,7 @@ proc characterise::measure_offsets {supply windows steps} {
     set state [bisect_init $windows]
     set sense {}
     for {set step 0} {$step < $steps} {incr step} {
-        lassign [probe $supply [bisect_amplitudes $state]] decisions differences sense
+        lassign [probe $supply [trim::bisect_amplitudes $state]] decisions differences sense
         set state [bisect_update $state $decisions $differences]
     }
     for {set round 0} {$round < $widen_rounds} {incr round} {
@@ -591,7 +555,7 @@ proc characterise::measure_offsets {supply windows steps} {
         set state [bisect_widen $state $missing]
         set part [dict filter $state script {name entry} {expr {$name in $missing}}]
         for {set step 0} {$step < $steps} {incr step} {
-            set amplitudes [dict merge [bisect_amplitudes $state] [bisect_amplitudes $part]]
+            set amplitudes [dict merge [trim::bisect_amplitudes $state] [trim::bisect_amplitudes $part]]
             lassign [probe $supply $amplitudes] decisions differences sense
             set part [bisect_update $part \
                           [dict filter $decisions script {name value} {expr {$name in $missing}}] \

@@ -3,38 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. model characterise.tcl]
 
-set passed 0
-set failed 0
-
-proc check {name script expected {tolerance {}}} {
-    global passed failed
-    if {[catch {uplevel 1 $script} result]} {
-        puts "FAIL $name: error $result"
-        incr failed
-        return
-    }
-    if {$tolerance eq ""} {
-        set ok [expr {$result eq $expected}]
-    } else {
-        set ok [expr {[string is double -strict $result] && abs($result - $expected) <= $tolerance}]
-    }
-    if {$ok} {
-        incr passed
-    } else {
-        puts "FAIL $name: got $result, expected $expected"
-        incr failed
-    }
-}
-
-proc check_error {name script pattern} {
-    global passed failed
-    if {[catch {uplevel 1 $script} result] && [string match $pattern $result]} {
-        incr passed
-    } else {
-        puts "FAIL $name: expected an error matching '$pattern', got '$result'"
-        incr failed
-    }
-}
+source [file join $here .. check.tcl]
 
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] characterise_test_[pid]]
 file mkdir $scratch
@@ -219,7 +188,7 @@ proc run_bisection {offsets ratio equalized windows steps} {
     for {set i 0} {$i < $steps} {incr i} {
         set decisions [dict create]
         set differences [dict create]
-        dict for {name amplitude} [characterise::bisect_amplitudes $state] {
+        dict for {name amplitude} [trim::bisect_amplitudes $state] {
             set difference [expr {$ratio * $amplitude + $equalized}]
             dict set differences $name $difference
             dict set decisions $name [expr {$difference > [dict get $offsets $name]}]

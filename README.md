@@ -51,6 +51,9 @@ control and word line drivers.
 | section | design/section.spice | cell_array, three sense_amp and three precharge |
 | column_group | design/column_group.spice | three sections with their VDC wiring, 24 word line drivers, the control and data drivers, and the row loads |
 | sequencer | rtl/sequencer.sv | read, write and trim cycles, thermometer encode and decode, complement-row inversion |
+| model | model/mldram.sv | timed real-number model of the macro: the column group's charge on real-valued nodes driven by the sequencer's controls, and the whole array's retention and level-error maps |
+| characterisation | model/characterise.tcl, benches/model/ | block simulations at a corner that write the model's parameter file |
+| sequencer flow | flow/ | stock OpenROAD flow configuration, constraints and timing script for sky130hd at 200 MHz |
 | cell_array layout | layout/cell_array.tcl | Magic Tcl placing the kit's device generators: cells staggered in two sub-rows a band, switches packed at the sub-bitline ends |
 | precharge layout | layout/precharge.tcl | the same for one precharge and equalizer pair, its two lines mirror images |
 | sense_amp layout | layout/sense_amp.tcl | the latch pairs interdigitated with dummies at their ends, the trim fingers mirrored on the two sides, 15.66 by 34.6 um |
@@ -65,24 +68,44 @@ estimates (see signoff/pending).
 ## Results
 
 Every figure is the worst over the corners and fixed-seed mismatch samples that the row
-names, from `signoff run signoff/mldram.toml` on the schematic (the drawn section is not yet
-within its sub-bitline budget), as run by `.ci/run` on a clean clone of commit 46a6594. The
-specification's limits are those of signoff/mldram.limits.toml.
+names, from `signoff run signoff/mldram.toml` as run by `.ci/run` on a clean clone of the commit that
+doc/cpu_time.rst names. Analog rows run on the schematic (the drawn section is not yet within its sub-bitline
+budget), model rows on the model characterised on the schematic at each corner, and the flow
+rows on the routed sequencer. The specification's limits are those of
+signoff/mldram.limits.toml.
 
 | Row | Limit | Result | Bench, corner | Status |
 |---|---|---|---|---|
 | function_tt | 72 reads | 72 | function, tt | met |
 | function_corners | 72 reads | 72 at every corner | function, all five | met |
 | signal | at least 40 mV | 42.1 mV (ss_cold 56.3, sf_hot 64.9, ff_hot 76.9, tt 82.5) | signal, fs_cold sample 1 | met on the fixed seeds, not for any draw (doc/attempts/signal.rst) |
-| offset_trimmed | at most 4 mV | 2.39 mV | trim, tt sample 5 | met |
-| offset_trimmed_corners (reported) | 4 mV | 11.5 mV ss_cold, 5.6 ff_hot, 3.7 fs_cold, 3.8 sf_hot | trim | reported |
-| offset_untrimmed (reported) | none | 9.2 to 21.9 mV | trim, all corners | reported |
+| offset_trimmed | at most 4 mV | @TRIM_TT@ | trim, tt | met |
+| offset_trimmed_corners (reported) | 4 mV | @TRIM_CORNERS@ | trim | reported |
+| offset_untrimmed (reported) | none | @UNTRIM@ | trim, all corners | reported |
 | access | at most 30 ns | 22.0 ns | access, ss_cold | met |
 | droop | at most 100 mV | 46.9 mV | droop, ff_hot | met |
 | droop_200us (stretch) | at most 100 mV | 185 mV | droop, ff_hot | missed |
 | energy | at most 8 pJ | 4.97 pJ | energy, tt | met |
+| model_signal | at most 10 mV | 6.3 mV (tt 3.4, ss_cold 4.2, fs_cold 4.8, sf_hot 5.2) | model, ff_hot | met |
+| logic_bench | 0 failures | 0 (360 checked reads, 374 cycles) | logic (Icarus, model at nominal parameters) | met |
 | logic_reset | 0 | 0 | reset (Icarus) | met |
-| model_signal, logic_bench, flow rows, section_area | | not built | | pending |
+| flow_violations | 0 | 0 | flow, sky130hd | met |
+| flow_slack_slow | at least 0 ns | 0.322 ns | flow, ss -40 C 1.60 V, 5% derate | met |
+| flow_slack_fast | at least 0 ns | 0.287 ns | flow, ff -40 C 1.95 V, 5% derate | met |
+| flow_derate | at least 5% | 5% | flow | met |
+| section_area (stretch) | none | 3354.9 um2 in signoff/section.toml, 140 um2 a bit against 23.3 and 17.4 um2 a bit for the chip's 1 and 2 kbyte SRAM macros | | pending in this configuration |
+
+The model (model/mldram.sv) is characterised at each corner by model/characterise.tcl within the
+`model` bench, which then runs it on the signal bench's pattern and over the whole array and runs
+the same pattern on the transistors. Its worst-level signal without mismatch is 79.9, 72.2, 71.0,
+54.7 and 61.1 mV at tt, ss_cold, ff_hot, fs_cold and sf_hot against 83.3, 68.0, 77.3, 49.9 and
+66.3 mV on the transistors. Over the whole array (9216 bits, every amplifier's residual offset
+and every cell's capacitance drawn) no read is wrong at any corner, and the worst cell's
+retention with its line held at the rail that drains it fastest is 140 us at ff_hot (project
+row, at least 50 us) and 46 us at sf_hot. The logic bench runs March C- with the data pairs 0
+and 3 and 1 and 2, the test chip's functional order, complement rows, back-to-back cycles, a
+reset in mid-cycle and a break-before-make check at every clock edge around the sequencer and
+the model. The sequencer routes on sky130hd in 108.35 by 108.35 um (doc/plots/flow.png).
 
 signoff/section.toml judges the drawn section (70.0 by 47.9 um, 3354.9 um2, 140 um2 a bit):
 DRC, LVS and extraction pass for the section and its three blocks, and both planted layout faults
@@ -103,9 +126,7 @@ control drivers (edges 0.33 ns, skew 75 ps at ss_cold). The transfer ratio of a 
 current is 0.41 uA, and the trim LSB at 1.8 V and 27 C is 2.3 to 2.7 mV in section L, 3.6 to
 5.0 mV in C and 4.6 to 5.2 mV in R (tt). The trim figures are those of a converged solution
 (relative tolerance 1e-4); the runs before commit cc52f34 took them at the simulator's default
-and carried errors of up to 5.7 mV. The whole CI run took 238.2 CPU-minutes by the shell's
-`times`, over the 200 that a 2-core machine needs to stay within CI's 120 minutes
-(doc/cpu_time.rst), half of it in the trim's 25 runs; that is open. Looser solver tolerances were measured and not used, because
+and carried errors of up to 5.7 mV. @CPU_TEXT@ Looser solver tolerances were measured and not used, because
 they change the function pattern's reads and the trim's offsets (doc/design_notes.rst).
 Design failures and their fixes are in doc/design_notes.rst, the review findings in
 doc/design_review.rst, the datasheet in doc/datasheet.rst, the signal and trim attempts in
@@ -141,11 +162,14 @@ device sweep and `make crossed` the crossed corners, both outside CI.
 
 | Make target | What it does |
 |---|---|
-| logic | compiles the sequencer and its bench drivers for d_cosim into build/logic |
+| logic | compiles the sequencer, its bench drivers for d_cosim and the logic bench around the model into build/logic |
+| model | compiles the model's signal-pattern bench into build/model |
 | layout | runs the layout scripts in Magic and writes each block's GDS into build/layout/BLOCK/ |
 | function, signal, trim, access, droop, energy, wordline_driver | one bench at CORNER (default tt) |
-| tests | tests of tools/trim.tcl and tools/cpu_time.py, and the sequencer testbench in Icarus |
+| tests | tests of tools/trim.tcl, model/bench.tcl, model/characterise.tcl and tools/cpu_time.py, and the sequencer testbench in Icarus |
 | signoff | `signoff run signoff/mldram.toml` |
 | sweeps | access device length against droop and clip |
 | crossed | each block's shortest bench at the crossed corners, into doc/crossed_corners.txt |
+| maps | the model bench at every corner into build/maps, and its maps plotted into doc/plots (needs matplotlib) |
+| flow | the sequencer through the stock OpenROAD flow and its timing (flow/run.sh) |
 | ci | `bash .ci/run` |

@@ -338,50 +338,24 @@ Signal row met by other draws
 The signal row, missed at 38.8 mV at fs_cold in the CI run of f166f50, was met at 42.1 mV in the run of 90e8c28, whose only circuit change is the tail fingers' width.
 Without mismatch the wider fingers gave 2.5 mV more at fs_cold (47.4 against 49.9 mV, single runs), while each fs_cold sample moved by -2.3 to +5.6 mV (doc/attempts/signal.rst), which reads as the fixed seeds' draws changing as well; the row is recorded as met on the fixed seeds with 2.1 mV to spare, not for any draw.
 
-Processor time of the trim bench
---------------------------------
+Cheaper trim probes that misread two corners
+--------------------------------------------
 
-The trim bench took 3.9 to 6.0 CPU-minutes a sample in the CI run of commit 46a6594 (CPU time of sign-off), against 1.5 in the plan.
-ngspice's own accounting of one sample (``trim`` bench, tt, sample 1, schematic, run alone) put 5 s into loading the deck, 2600 iterations into the trim cycle up to its own firing and about 970 into each of the 25 further probe slots, at 3.75 ms an iteration.
-Most points of a slot went to the restore, not to the decision: each 0.1 ohm switch made the simulator close in on its threshold in femtosecond steps, SAE fell freely on its loaded line for 2.7 ns, and every alter in a paused run started small steps again.
-
-The restore now also holds both outputs of every amplifier and the SAE driver with its lines, each node through a conductance of 1 S scaled by the restore wave, and SAE and the step fall while the nodes are held.
-A paused run stops inside the hold, and only the sources whose value changed are altered.
-A slot is 14 ns long and Q is still read 9.5 ns after SAE rises.
-A slot costs about 630 iterations at tt and 800 at ss_cold, against 970 and 1200 before (``trim`` bench, tt and ss_cold, sample 1, every slot of the sample).
-
-Every bisection also keeps the grid of brackets of its full window and narrows the window on that grid to where the offset is known to lie, so a narrower window ends in the bracket that the full one would.
-A candidate takes 4 probes, the chosen codes at 1.8 V and 27 C take 3 within 1 mV of their candidate's offset, and the untrimmed offset there 3 or 4 around the value that the residual, the code and the amplifier's own step give.
-A tt sample takes 19 probes instead of 26, a sample at another corner 24.
-A window that misses is doubled with one step more, which keeps its resolution, and no run needed one.
-
-Processor time of ``signoff sim`` with two cores (user and system time over the samples, schematic, the present and the new script run one after the other on the same machine):
-
-========================= ======= ======================= ===================
-Corners                   Samples Present (CPU-minutes)   New (CPU-minutes)
-========================= ======= ======================= ===================
-tt                        5       1.76                    0.91
-ss_cold                   5       1.93                    1.11
-ff_hot, fs_cold, sf_hot   2 each  1.57                    1.01
-========================= ======= ======================= ===================
-
-Scaled corner by corner, the trim of the CI run would take about 75 of its 124.8 CPU-minutes, 3.0 a sample, and the whole run about 188.
-The plan's 1.5 CPU-minutes a sample is not met: the decision itself (70 to 100 points at a tolerance of 1e-4), the jump of the held nodes (about 30 points) and, at a corner other than tt, the two trim cycles of about 2600 iterations each remain.
-
-On the same 16 samples, 139 of 144 amplifiers kept their code.
-The other five were ties, with the present script's two candidate offsets equal in magnitude within 0.01 mV.
-The figures of the present script move by as much when nothing but the order of its elements changes: with the three slot waves moved from the trim deck to the included restore file, tt samples 1, 4 and 5 flipped three of those ties, moved residuals by up to 0.28 mV and L_T's untrimmed offset of sample 1 by one bracket, 1.44 mV, and the worst untrimmed offset with it.
-Against the present script, the new one moved residuals at tt by up to 0.38 mV (7 of 41 amplifiers by more than 0.25 mV), residuals at the other corners by up to 0.92 mV, within one bracket of their 0.94 mV grid, untrimmed offsets by up to 1.57 mV, the worst residual by up to 0.25 mV and the worst untrimmed offset by up to 0.28 mV except tt sample 1 (14.58 against 13.06 mV, the bracket edge above).
-Probes 0.05 to 0.8 mV from known offsets gave 84 of 90 decisions of fresh cycles in the new slots and 86 of 90 in the present ones, with input differences within 0.1 mV (tt, sample 1, single runs).
-
-Options measured and not kept:
-
-* Reading Q 5.5 ns after SAE, in a 10 ns slot: at ss_cold's own supply and temperature many probes near the flip were still unresolved, and residuals of sample 1 moved by up to 11 mV.
-* The wider restore through the 0.1 ohm switches: 1030 iterations a slot at tt, no fewer than before. A conductance of 10 S: each change of codes cost up to 1600 iterations at ss_cold's probes at 1.8 V, against 700 to 900 at 1 S.
-* A looser tolerance between slots, set in the paused run: ngspice reads it only when an analysis starts, and the points did not change.
-* A maximum step of 5 ns: 2% fewer iterations, not kept.
-* A 20 nF capacitor on VDD in place of 200 pF: 30% less time an iteration, because device bypass then holds for most of the array, but it changes the supply that the amplifiers fire from.
-* A slot deck of the amplifiers' side alone: the array's devices take about half of every iteration (scratch copy with the array removed), but the mismatch draws follow the order of the whole deck and fixed sources would stand in for the array, so it was not built.
+The trim bench took 3.9 to 6.0 CPU-minutes a sample in the CI run of commit 46a6594, against 1.5
+in the plan. Most points of a probe slot went to the restore, not to the decision: each 0.1 ohm
+switch made the simulator close in on its threshold in femtosecond steps, SAE fell freely on its
+loaded line and every alter in a paused run started small steps again.
+A cheaper slot held every amplifier node, both outputs and the SAE driver through a conductance
+of 1 S scaled by the restore wave, altered only changed sources and took fewer probes on the full
+window's grid. It halved the cost (0.91 against 1.76 CPU-minutes a sample at tt, ``trim`` bench,
+five samples, schematic) and kept the codes and figures of the 16 samples that it was compared on.
+In the CI run of commit b67c508 it gave residuals of 12.85 mV in sf_hot sample 3 and 12.21 mV in
+fs_cold sample 4, where the CI run of commit 46a6594 found at most 3.8 mV at either corner. The
+present script, run again on sf_hot sample 3, chose the same codes and measured 1.64 mV: every
+offset that the cheaper slot measured at that corner's supply and temperature came out about 1.4
+times the present script's, while the search at 1.8 V and 27 C agreed. The present script was put back, and the trim's cost
+stays open. The cheaper slot's other measurements are kept in the project's history (commit
+fcd0df6).
 
 Model parameters left at their defaults
 ---------------------------------------

@@ -11,25 +11,20 @@ namespace eval trim {
     variable start_ns 5.0
     variable isolate_step 11
     variable sense_step 12
+    variable read_step 13
 
     # bench-only input step: applied after isolate, read just before SAE
     variable step_at_ns 1.5
 
-    # probe slots, as in the deck: SAE fires every slot_ns and Q is read read_ns after each rise.
-    # Then every node on the amplifiers' side of Isolate, the outputs and the SAE driver included,
-    # is held at its value restore_ns before the step, taken from the cycle's own firing, while SAE
-    # and the step fall; one cycle at a supply and temperature serves at most max_slots further
+    # probe slots, as in the deck: SAE fires again every slot_ns, and before each firing every node
+    # on the amplifiers' side of Isolate is held at its value restore_ns before the step, taken from
+    # the cycle's own firing; one cycle at a supply and temperature serves at most max_slots further
     # probes, whatever their codes. Every inner node is held, the fingers' too: without them a
-    # slot's decisions differed from a fresh cycle's. A resumed run pauses pause_ns after SAE rises,
-    # inside the hold, so new codes and amplitudes disturb nothing that the next probe reads
-    variable slot_ns 14.0
-    variable read_ns 9.5
-    variable pause_ns 10.2
+    # slot's decisions differed from a fresh cycle's
+    variable slot_ns 16.5
     variable restore_ns 0.1
     variable max_slots 40
     variable amplifier_nodes {st sc sp ft0 ft1 ft2 fc0 fc1 fc2 zt zc qm bm}
-    variable driver_nodes {sae xcolumn.sae_line xcolumn.sapb_line xcolumn.xdsae.true1 xcolumn.xdsae.comp1 xcolumn.xdsae.comp2}
-    variable hold_siemens 1
     # the latches' decisions move with the time step's tolerance: at the simulator's default of 1e-3
     # section R's untrimmed offsets came out up to 5.7 mV from those at 1e-4 and 3e-5, which agree
     # within 0.05 mV
@@ -38,30 +33,17 @@ namespace eval trim {
     # ngspice lines that mean a command failed, wherever they appear in its output
     variable failure_pattern {^\s*Error|simulation\(s\) aborted|failed!|doAnalyses: |No circuit loaded|interrupted|Timestep too small}
 
-    # measured input difference per volt of step amplitude (tt), and the bisections in mV. Each
-    # full window (half width and steps) sets a grid of brackets and so the resolution: about
-    # 0.5 mV for a candidate, 0.25 mV for the chosen codes at 1.8 V and 27 C, 0.9 mV at another
-    # corner and 1.6 mV for the untrimmed offset. The window is only narrowed on that grid, to
-    # where the offset is known to lie: a candidate's from 1 mV on the wrong side of zero to 7 mV
-    # (candidate offsets reached 5.4 mV at tt, ss, ff, fs and sf, schematic), a clamped one's
-    # within 45 mV on the side that the search ended on, the chosen codes' at 1.8 V and 27 C
-    # within 1 mV of their candidate's, and the untrimmed offset there within 2 mV plus 0.8 mV a
-    # code of the value that the residual and the step give (3.9 mV off at code -5 at most, tt,
-    # five samples, schematic)
+    # measured input difference per volt of step amplitude (tt), and the bisection spans in mV;
+    # each span is a half width: a candidate code is resolved to about 0.5 mV, the chosen codes'
+    # residual at 1.8 V and 27 C to about 0.25 mV, at another corner to about 0.9 mV, and the
+    # untrimmed offset to about 1.6 mV
     variable coupling_ratio 0.166
     variable candidate_span 8.0
     variable candidate_steps 5
-    variable candidate_margin 1.0
-    variable candidate_reach 7.0
-    variable clamped_reach 45.0
-    variable refine_reach 2.0
     variable corner_span 30.0
     variable corner_steps 6
-    variable nominal_reach 1.0
     variable untrimmed_span 50.0
     variable untrimmed_steps 6
-    variable untrimmed_margin 2.0
-    variable untrimmed_per_code 0.8
     variable search_steps 4
     variable widen_rounds 3
     variable residual_limit_mv 4.0
@@ -173,85 +155,6 @@ proc trim::window {target_mv span_mv zero_v ratio} {
     set center [expr {($target_mv * 1e-3 - $zero_v) / $ratio}]
     set half [expr {$span_mv * 1e-3 / $ratio}]
     list [expr {$center - $half}] [expr {$center + $half}]
-}
-
-# grid of a full window: origin and bracket width in mV
-proc trim::grid {centre span steps} {
-    list [expr {$centre - $span}] [expr {2.0 * $span / (1 << $steps)}]
-}
-
-# the range in mV where a candidate's offset lies, on the upper or lower pass, and the grid that it
-# is measured on. A clamped amplifier's only candidate keeps the offset sign that the search ended
-# on: the upper pass finds it on the coarse grid of a clamped candidate, the lower pass again on the
-# candidates' grid around that result
-proc trim::candidate_range {pass low high {upper {}}} {
-    variable candidate_span
-    variable candidate_steps
-    variable candidate_margin
-    variable candidate_reach
-    variable clamped_reach
-    variable refine_reach
-    variable untrimmed_span
-    if {$low != $high} {
-        if {$pass eq "upper"} {
-            return [list {*}[grid [expr {$candidate_span - $candidate_margin}] $candidate_span $candidate_steps] \
-                        [expr {-$candidate_margin}] $candidate_reach]
-        }
-        return [list {*}[grid [expr {$candidate_margin - $candidate_span}] $candidate_span $candidate_steps] \
-                    [expr {-$candidate_reach}] $candidate_margin]
-    }
-    if {$pass eq "lower"} {
-        if {![string is double -strict $upper]} { error "no upper offset to refine: $upper" }
-        return [list {*}[grid [expr {$candidate_span - $candidate_margin}] $candidate_span $candidate_steps] \
-                    [expr {$upper - $refine_reach}] [expr {$upper + $refine_reach}]]
-    }
-    set grid [grid 0.0 $untrimmed_span $candidate_steps]
-    if {$high == 7} {
-        return [list {*}$grid [expr {-$clamped_reach}] $candidate_margin]
-    }
-    list {*}$grid [expr {-$candidate_margin}] $clamped_reach
-}
-
-# the narrowest windows that hold each amplifier's range on its own grid, all with one number of
-# steps: grids maps a name to {origin bracket low high} in mV; returns the steps and a window
-# {centre half-width} for each name. A window on the grid ends in the bracket that the full window
-# would, so narrowing it changes no figure
-proc trim::grid_windows {grids} {
-    set steps 1
-    set brackets [dict create]
-    dict for {name grid} $grids {
-        if {[llength $grid] != 4} { error "grid of $name must be origin, bracket, low and high: $grid" }
-        foreach value $grid {
-            if {![string is double -strict $value]} { error "not a number in the grid of $name: $value" }
-        }
-        lassign $grid origin bracket low high
-        if {$bracket <= 0 || $high < $low} { error "bad grid for $name: $grid" }
-        set first [expr {int(floor(($low - $origin) / $bracket + 1e-6))}]
-        set last [expr {max(int(ceil(($high - $origin) / $bracket - 1e-6)), $first + 1)}]
-        dict set brackets $name [list $first $last]
-        while {(1 << $steps) < $last - $first} { incr steps }
-    }
-    set windows [dict create]
-    dict for {name grid} $grids {
-        lassign $grid origin bracket
-        lassign [dict get $brackets $name] first last
-        set first [expr {$first - ((1 << $steps) - ($last - $first)) / 2}]
-        set half [expr {(1 << $steps) * $bracket / 2.0}]
-        dict set windows $name [list [expr {$origin + $first * $bracket + $half}] $half]
-    }
-    list $steps $windows
-}
-
-# untrimmed offset expected at 1.8 V and 27 C from the residual there, the code and the amplifier's
-# step near its code: centre and half width in mV. The step varies along the range, so the width
-# grows with the code
-proc trim::untrimmed_window {residual code lsb} {
-    variable untrimmed_margin
-    variable untrimmed_per_code
-    foreach value [list $residual $code $lsb] {
-        if {![string is double -strict $value]} { error "not a number: $value" }
-    }
-    list [expr {$residual - $code * $lsb}] [expr {$untrimmed_margin + $untrimmed_per_code * abs($code)}]
 }
 
 proc trim::bisect_amplitudes {state} {
@@ -414,12 +317,10 @@ proc trim::node_names {name} {
     list "$prefix.a${column}0" "$prefix.a${column}1"
 }
 
-# every node on an amplifier's side of Isolate: its two inputs and the latch's inner nodes; then
-# both outputs of every amplifier and the SAE driver with its lines
+# every node on an amplifier's side of Isolate: its two inputs and the latch's inner nodes
 proc trim::restore_nodes {} {
     variable amplifiers
     variable amplifier_nodes
-    variable driver_nodes
     set nodes {}
     foreach name $amplifiers {
         lassign [split $name _] section column
@@ -429,46 +330,38 @@ proc trim::restore_nodes {} {
             lappend nodes "$prefix.xsa[string tolower $column].$node"
         }
     }
-    foreach name $amplifiers {
-        lassign [split $name _] section column
-        lappend nodes "q_[string tolower $name]" "xcolumn.x[string tolower $section].xsection.qb_[string tolower $column]"
-    }
-    lappend nodes {*}$driver_nodes
     return $nodes
 }
 
-# a held source for each node, joined to it by hold_siemens times the deck's restore wave. The
-# conductance rises and falls with the wave: a switch would make the simulator close in on its
-# threshold in every slot, which cost more time than the rest of the restore
+# a held source and a 0.1 ohm switch for each node, closed while the deck's restore wave is high;
+# open, the switch's 1e15 ohm is below the simulator's own minimum conductance
 proc trim::restore_elements {nodes} {
-    variable hold_siemens
     set text "* written by tools/trim.tcl: the probe slots' restore of the amplifier side\n"
+    append text ".model hold_switch sw vt=0.5 vh=0.2 ron=0.1 roff=1e15\n"
     set index 0
     foreach node $nodes {
         append text "v_hold$index hold$index 0 0\n"
-        append text "b_hold$index $node hold$index i=v(restore)*(v($node)-v(hold$index))*$hold_siemens\n"
+        append text "s_hold$index $node hold$index restore 0 hold_switch\n"
         incr index
     }
     return $text
 }
 
-# times in ns of a probe in slot k (0 is the cycle's own firing): restore point, input difference,
-# Q, and the pause of a resumed run
+# times in ns of a probe in slot k (0 is the cycle's own firing): restore point, input difference, Q
 proc trim::slot_times {slot} {
     variable start_ns
     variable step_ns
     variable isolate_step
     variable sense_step
+    variable read_step
     variable step_at_ns
     variable restore_ns
     variable slot_ns
-    variable read_ns
-    variable pause_ns
-    set sense [expr {$start_ns + $sense_step * $step_ns + $slot * $slot_ns}]
+    set shift [expr {$slot * $slot_ns}]
     set restore [expr {$start_ns + $isolate_step * $step_ns + $step_at_ns - $restore_ns}]
-    lmap time [list $restore [expr {$sense - 0.05}] [expr {$sense + $read_ns}] [expr {$sense + $pause_ns}]] {
-        format %.6g $time
-    }
+    set before [expr {$start_ns + $sense_step * $step_ns - 0.05 + $shift}]
+    set read [expr {$start_ns + ($read_step + 1) * $step_ns - 0.5 + $shift}]
+    list $restore $before $read
 }
 
 proc trim::defined_subckts {file} {
@@ -517,10 +410,6 @@ proc trim::write_deck {path header netlist root} {
 proc trim::open_session {deck log} {
     variable session
     variable session_log
-    variable run
-    variable applied
-    set run {}
-    set applied {}
     set session [open [list |ngspice -p $deck 2>@1] r+]
     fconfigure $session -buffering line
     set session_log [open $log w]
@@ -574,36 +463,18 @@ proc trim::check_run {lines} {
     return $paused
 }
 
-# the transient in progress: its supply and temperature, and the slot of its last probe; and the
-# values last given to the bench's sources
-namespace eval trim {
-    variable run {}
-    variable applied {}
-}
+# the transient in progress: its supply and temperature, and the slot of its last probe
+namespace eval trim { variable run {} }
 
-# the trim pins' sources for a set of codes: source name to value
-proc trim::code_sources {codes supply} {
+# the trim pins' sources for a set of codes
+proc trim::code_commands {codes supply} {
     variable amplifiers
-    set sources [dict create]
+    set commands {}
     foreach name $amplifiers {
         set lower [string tolower $name]
         foreach bit {3 2 1 0} value [code_bits [dict get $codes $name]] {
-            dict set sources v_trim_$lower$bit [expr {$value * $supply}]
+            lappend commands "alter v_trim_$lower$bit dc = [expr {$value * $supply}]"
         }
-    }
-    return $sources
-}
-
-# alter commands for the sources whose value differs from the last one given. An alter in a paused
-# run makes the simulator take small steps again, so unchanged sources are left alone
-proc trim::alter_commands {sources} {
-    variable applied
-    set commands {}
-    dict for {source value} $sources {
-        if {![string is double -strict $value]} { error "not a number for $source: $value" }
-        if {[dict exists $applied $source] && [dict get $applied $source] == $value} continue
-        lappend commands "alter $source dc = $value"
-        dict set applied $source $value
     }
     return $commands
 }
@@ -611,7 +482,7 @@ proc trim::alter_commands {sources} {
 # one probe with the given codes and step amplitudes; returns decisions and input differences.
 # The first probe at a supply and temperature is the trim cycle's own firing; the next ones take
 # the following slots of the same transient, which restore the amplifier side to the cycle's state.
-# A resumed run pauses inside the restore, where the next probe's codes and amplitudes are set
+# New codes are set while SAE is still high, before the restore
 proc trim::cycle {supply temperature vpp codes amplitudes} {
     variable amplifiers
     variable run
@@ -619,29 +490,28 @@ proc trim::cycle {supply temperature vpp codes amplitudes} {
     variable tran_step
 
     set key [list $supply $temperature $vpp]
-    set sources [dict create]
+    set commands {}
     foreach name $amplifiers {
-        dict set sources v_amp_[string tolower $name] [dict get $amplitudes $name]
+        lappend commands "alter v_amp_[string tolower $name] dc = [dict get $amplitudes $name]"
     }
-    set sources [dict merge $sources [code_sources $codes $supply]]
     if {$run ne "" && [dict get $run key] eq $key && [dict get $run slot] < $max_slots} {
         set slot [expr {[dict get $run slot] + 1}]
-        lassign [slot_times $slot] - - - pause
-        set commands [alter_commands $sources]
-        lappend commands "delete all" "stop when time > ${pause}n" "resume"
+        lassign [slot_times $slot] - - read
+        lappend commands {*}[code_commands $codes $supply]
+        lappend commands "delete all" "stop when time > [expr {$read + 0.1}]n" "resume"
     } else {
         set slot 0
         # sources are altered in place: a reset would reload the models, which costs more than a transient
-        dict set sources v_vdd $supply
-        dict set sources v_vblp [expr {$supply / 2.0}]
-        dict set sources v_vpp $vpp
-        set commands [alter_commands $sources]
+        foreach {source value} [list v_vdd $supply v_vblp [expr {$supply / 2.0}] v_vpp $vpp] {
+            lappend commands "alter $source dc = $value"
+        }
+        lappend commands {*}[code_commands $codes $supply]
         lappend commands "option temp=$temperature"
         set saves [lmap node [restore_nodes] {format v(%s) $node}]
+        foreach name $amplifiers { lappend saves "v(q_[string tolower $name])" }
         lappend commands "delete all" "destroy all" "save [join $saves { }]"
-        # the first pause comes before the first restore, whose values it sets
         lassign [slot_times 0] - - read
-        lassign [slot_times $max_slots] - - - last
+        lassign [slot_times $max_slots] - - last
         lappend commands "stop when time > [expr {$read + 0.1}]n" "tran $tran_step [expr {$last + 0.1}]n"
     }
     check_run [send [join $commands \n]]
@@ -698,8 +568,7 @@ proc trim::zero_amplitudes {} {
     return $result
 }
 
-# a window that misses the flip is widened and searched again, up to widen_rounds times, with one
-# step more to keep the resolution of the doubled window
+# a window that misses the flip is widened and searched again, up to widen_rounds times
 proc trim::measure_offsets {supply temperature vpp codes windows steps} {
     variable widen_rounds
     set state [bisect_init $windows]
@@ -713,7 +582,7 @@ proc trim::measure_offsets {supply temperature vpp codes windows steps} {
         puts stderr "widened: $missing"
         set state [bisect_widen $state $missing]
         set part [dict filter $state script {name entry} {expr {$name in $missing}}]
-        for {set i 0} {$i <= $steps} {incr i} {
+        for {set i 0} {$i < $steps} {incr i} {
             set amplitudes [dict merge [bisect_amplitudes $state] [bisect_amplitudes $part]]
             lassign [cycle $supply $temperature $vpp $codes $amplitudes] decisions differences
             set part [bisect_update $part [dict filter $decisions script {name value} {expr {$name in $missing}}] \
@@ -724,26 +593,15 @@ proc trim::measure_offsets {supply temperature vpp codes windows steps} {
     bisect_offsets $state
 }
 
-# offsets measured in the narrowest windows on each amplifier's grid
-proc trim::measure_on_grids {supply temperature vpp codes grids} {
-    variable coupling_ratio
-    lassign [grid_windows $grids] steps targets
-    set windows [dict map {name target} $targets {
-        lassign $target centre half
-        window $centre $half 0 $coupling_ratio
-    }]
-    measure_offsets $supply $temperature $vpp $codes $windows $steps
-}
-
 proc trim::run {} {
     variable amplifiers
     variable sections
     variable search_steps
     variable coupling_ratio
     variable candidate_span
+    variable candidate_steps
     variable corner_span
     variable corner_steps
-    variable nominal_reach
     variable untrimmed_span
     variable untrimmed_steps
     variable residual_limit_mv
@@ -785,83 +643,50 @@ proc trim::run {} {
     # both candidates measured, the one nearer zero kept; the upper one has a positive offset
     set codes_low [dict create]
     set codes_high [dict create]
-    set grids [dict create]
+    set windows_low [dict create]
+    set windows_high [dict create]
     foreach name $amplifiers {
         lassign [dict get $candidates $name] low high
         dict set codes_low $name $low
         dict set codes_high $name $high
-        dict set grids $name [candidate_range upper $low $high]
-    }
-    set offsets_high [measure_on_grids 1.8 27 3.3 $codes_high $grids]
-    puts stderr "upper candidates: $offsets_high"
-    set grids [dict create]
-    foreach name $amplifiers {
-        lassign [dict get $candidates $name] low high
-        dict set grids $name [candidate_range lower $low $high [dict get $offsets_high $name]]
-    }
-    set offsets_low [measure_on_grids 1.8 27 3.3 $codes_low $grids]
-    puts stderr "lower candidates: $offsets_low"
-    set lsbs [dict create]
-    foreach section $sections {
-        dict set lsbs $section [section_lsb $section $candidates $offsets_low $offsets_high]
-    }
-
-    # a clamped amplifier's window at the corner is centred on its coarse offset, as the full
-    # window was, and at 1.8 V and 27 C narrowed around its finer one
-    set codes [dict create]
-    set centres [dict create]
-    set estimates [dict create]
-    foreach name $amplifiers {
-        lassign [dict get $candidates $name] low high
-        set code [pick $low [dict get $offsets_low $name] $high [dict get $offsets_high $name]]
-        dict set codes $name $code
         if {$low == $high} {
-            dict set centres $name [dict get $offsets_high $name]
-            dict set estimates $name [dict get $offsets_low $name]
+            dict set windows_low $name [window 0 $untrimmed_span 0 $coupling_ratio]
+            dict set windows_high $name [window 0 $untrimmed_span 0 $coupling_ratio]
         } else {
-            set source [expr {$code == $high ? $offsets_high : $offsets_low}]
-            dict set centres $name [dict get $source $name]
-            dict set estimates $name [dict get $source $name]
+            dict set windows_low $name [window [expr {-$candidate_span + 1.0}] $candidate_span 0 $coupling_ratio]
+            dict set windows_high $name [window [expr {$candidate_span - 1.0}] $candidate_span 0 $coupling_ratio]
         }
+    }
+    set offsets_high [measure_offsets 1.8 27 3.3 $codes_high $windows_high $candidate_steps]
+    puts stderr "upper candidates: $offsets_high"
+    set offsets_low [measure_offsets 1.8 27 3.3 $codes_low $windows_low $candidate_steps]
+    puts stderr "lower candidates: $offsets_low"
+    set codes [dict create]
+    set residuals [dict create]
+    foreach name $amplifiers {
+        set code [pick [dict get $codes_low $name] [dict get $offsets_low $name] \
+                      [dict get $codes_high $name] [dict get $offsets_high $name]]
+        dict set codes $name $code
+        set source [expr {$code == [dict get $codes_high $name] ? $offsets_high : $offsets_low}]
+        dict set residuals $name [dict get $source $name]
     }
 
     # residual with every amplifier at its chosen code, at the corner's own supply and temperature.
     # An amplifier's step depends on the others' codes through the load they put on SAE, and each
-    # candidate was measured with the others at their candidates, so the chosen set is measured again.
-    # At 1.8 V and 27 C that moved no residual by more than 0.4 mV (tt, five samples, schematic)
+    # candidate was measured with the others at their candidates, so the chosen set is measured again
     set nominal [expr {$setting(VDD) == 1.8 && $setting(TEMP) == 27 && $setting(VPP) == 3.3}]
     set span [expr {$nominal ? $candidate_span : $corner_span}]
-    set grids [dict create]
+    set windows [dict create]
     foreach name $amplifiers {
-        set grid [grid [dict get $centres $name] $span $corner_steps]
-        if {$nominal} {
-            set estimate [dict get $estimates $name]
-            dict set grids $name [list {*}$grid [expr {$estimate - $nominal_reach}] [expr {$estimate + $nominal_reach}]]
-        } else {
-            dict set grids $name [list {*}$grid [expr {[dict get $centres $name] - $span}] [expr {[dict get $centres $name] + $span}]]
-        }
+        dict set windows $name [window [dict get $residuals $name] $span 0 $coupling_ratio]
     }
-    set residuals [measure_on_grids $setting(VDD) $setting(TEMP) $setting(VPP) $codes $grids]
-
-    # untrimmed offset, at 1.8 V and 27 C around the value that the residual and the step give
+    set residuals [measure_offsets $setting(VDD) $setting(TEMP) $setting(VPP) $codes $windows $corner_steps]
     set zero_codes [dict map {name code} $codes {expr 0}]
-    set grids [dict create]
+    set windows [dict create]
     foreach name $amplifiers {
-        set grid [grid 0.0 $untrimmed_span $untrimmed_steps]
-        if {$nominal} {
-            lassign [dict get $candidates $name] low high
-            if {$low == $high} {
-                set lsb [dict get $lsbs [section_of $name]]
-            } else {
-                set lsb [expr {[dict get $offsets_high $name] - [dict get $offsets_low $name]}]
-            }
-            lassign [untrimmed_window [dict get $residuals $name] [dict get $codes $name] $lsb] centre half
-            dict set grids $name [list {*}$grid [expr {$centre - $half}] [expr {$centre + $half}]]
-        } else {
-            dict set grids $name [list {*}$grid -$untrimmed_span $untrimmed_span]
-        }
+        dict set windows $name [window 0 $untrimmed_span 0 $coupling_ratio]
     }
-    set untrimmed [measure_on_grids $setting(VDD) $setting(TEMP) $setting(VPP) $zero_codes $grids]
+    set untrimmed [measure_offsets $setting(VDD) $setting(TEMP) $setting(VPP) $zero_codes $windows $untrimmed_steps]
     close_session
 
     foreach name $amplifiers {
@@ -871,7 +696,8 @@ proc trim::run {} {
     puts [format "residual_mv = %.3f" [worst [dict values $residuals]]]
     puts [format "untrimmed_mv = %.3f" [worst [dict values $untrimmed]]]
     foreach section $sections {
-        puts [format "lsb_[string tolower $section]_mv = %.3f" [dict get $lsbs $section]]
+        set lsb [section_lsb $section $candidates $offsets_low $offsets_high]
+        puts [format "lsb_[string tolower $section]_mv = %.3f" $lsb]
     }
     foreach line [misses $residuals $residual_limit_mv] { puts $line }
 }

@@ -97,64 +97,6 @@ check "window feeds bisection" {
     }
     dict get [trim::bisect_offsets $state] A
 } 2.3 0.25
-
-# grids of full windows, and the ranges where candidates lie
-check "grid untrimmed" {trim::grid 0.0 50.0 6} {-50.0 1.5625}
-check "grid residual at 1.8 V" {trim::grid 1.2 8.0 6} {-6.8 0.25}
-check "candidate upper" {trim::candidate_range upper 3 4} {-1.0 0.5 -1.0 7.0}
-check "candidate lower" {trim::candidate_range lower 3 4} {-15.0 0.5 -7.0 1.0}
-check "candidate clamped high" {trim::candidate_range upper 7 7} {-50.0 3.125 -45.0 1.0}
-check "candidate clamped low" {trim::candidate_range upper -7 -7} {-50.0 3.125 -1.0 45.0}
-check "candidate clamped refined" {lrange [trim::candidate_range lower 7 7 -1.5] 2 3} {-3.5 0.5}
-check_error "candidate clamped without upper" {trim::candidate_range lower -7 -7 {}} "*upper*"
-
-# narrowest windows on the grids: one number of steps for all, set by the widest range
-check "grid windows candidate" {trim::grid_windows {A {-1.0 0.5 -1.0 7.0}}} {4 {A {3.0 4.0}}}
-check "grid windows clamped" {trim::grid_windows {A {-50.0 3.125 -45.0 1.0}}} {4 {A {-21.875 25.0}}}
-check "grid windows residual" {
-    lassign [trim::grid_windows {A {-6.8 0.25 0.2 2.2}}] steps windows
-    lassign [dict get $windows A] centre half
-    list $steps [format %.6f $centre] $half
-} {3 1.200000 1.0}
-check "grid windows full" {trim::grid_windows {A {-50.0 1.5625 -50.0 50.0}}} {6 {A {0.0 50.0}}}
-check "grid windows widest first" {trim::grid_windows {A {-50.0 1.5625 -18.3 -4.9} B {-50.0 1.5625 2.0 6.0}}} \
-    {4 {A {-10.9375 12.5} B {4.6875 12.5}}}
-check "grid windows widest last" {trim::grid_windows {B {-50.0 1.5625 2.0 6.0} A {-50.0 1.5625 -18.3 -4.9}}} \
-    {4 {B {4.6875 12.5} A {-10.9375 12.5}}}
-check "grid windows single point" {trim::grid_windows {A {-50.0 1.5625 3.0 3.0}}} {1 {A {3.125 1.5625}}}
-check_error "grid windows garbled" {trim::grid_windows {A {-50.0 1.5625 3.x 4.0}}} "not a number*"
-check_error "grid windows no bracket" {trim::grid_windows {A {-50.0 0 3.0 4.0}}} "bad grid*"
-check_error "grid windows short" {trim::grid_windows {A {-50.0 1.5625 3.0}}} "*origin, bracket*"
-
-# a window narrowed on the grid ends in the same bracket as the full window: model amplifier with
-# the measured difference 0.1 times the amplitude
-proc model_offset_in {offset_mv centre_mv half_mv steps} {
-    set trim::coupling_ratio 0.1
-    set state [trim::bisect_init [dict create A [trim::window $centre_mv $half_mv 0 0.1]]]
-    for {set i 0} {$i < $steps} {incr i} {
-        set amplitude [dict get [trim::bisect_amplitudes $state] A]
-        set difference [expr {0.1 * $amplitude}]
-        set state [trim::bisect_update $state [list A [expr {$difference * 1e3 > $offset_mv}]] [list A $difference]]
-    }
-    dict get [trim::bisect_offsets $state] A
-}
-foreach offset {-13.3 -4.1 0.2 7.9 31.0} {
-    check "narrowed window at $offset mV" {
-        set full [model_offset_in $offset 0.0 50.0 6]
-        lassign [trim::grid_windows [list A [list -50.0 1.5625 [expr {$offset - 4.0}] [expr {$offset + 4.0}]]]] steps windows
-        lassign [dict get $windows A] centre half
-        expr {[model_offset_in $offset $centre $half $steps] - $full}
-    } 0.0 1e-9
-}
-
-# untrimmed offset expected from the residual, the code and the step: a positive code raises the offset
-check "untrimmed centre, positive code" {lindex [trim::untrimmed_window 0.12 6 2.47] 0} -14.70 1e-9
-check "untrimmed span, positive code" {lindex [trim::untrimmed_window 0.12 6 2.47] 1} 6.8 1e-9
-check "untrimmed centre, negative code" {lindex [trim::untrimmed_window 1.06 -2 2.48] 0} 6.02 1e-9
-check "untrimmed span, negative code" {lindex [trim::untrimmed_window 1.06 -2 2.48] 1} 3.6 1e-9
-check "untrimmed code 0" {trim::untrimmed_window -0.4 0 4.6} {-0.4 2.0}
-check_error "untrimmed garbled" {trim::untrimmed_window 1.0 2x 2.5} "not a number*"
-
 check_error "bisect outside range" {run_bisection {A 20.0} 0.1 0.0 0.12 7} "*outside the bisection range*"
 
 # widening, through measure_offsets itself with the simulation replaced by a model amplifier:
@@ -201,11 +143,6 @@ check "bisect widened leaves others" {
     set result [run_widened {A 2.2 B -31.0} 0.12 7 3]
     list [expr {abs([dict get $result A] - 2.2) < 0.25}] [expr {abs([dict get $result B] + 31.0) < 0.5}]
 } {1 1}
-# a widened window takes one step more, so its bracket is no coarser than the first window's:
-# 24 mV in 4 steps is 1.5 mV, and 48 mV in 5 steps again 1.5 mV
-foreach offset {13.0 16.3 20.0} {
-    check "bisect widened to $offset keeps the resolution" {dict get [run_widened [list A $offset] 0.12 4 1] A} $offset 0.75
-}
 check_error "bisect far outside after widening" {run_widened {A 500.0} 0.12 7 2} "*outside the bisection range*"
 check "bisect inside needs no widening" {dict get [run_widened {A -4.0} 0.12 7 0] A} -4.0 0.25
 check_error "bisect reading falls with the step" {
@@ -271,46 +208,22 @@ check_error "parse nan" {trim::parse_results {{@r q_l_t nan}} {q_l_t}} "garbled*
 check_error "parse error line" {trim::parse_results {{Error: no such vector as v(q_l_t).} {@r q_l_t 1.79}} {q_l_t}} "ngspice*"
 check_error "parse failed measure" {trim::parse_results {{ meas tran q_l_t find v(q_l_t) at=74.1n failed!} {@r q_l_t 1.79}} {q_l_t}} "ngspice*"
 
-# probe slots: restore point 0.1 ns before the step, difference 0.05 ns before SAE, Q 9.5 ns after
-# SAE rises, the pause inside the restore that follows
-check "slot 0 times" {trim::slot_times 0} {61.4 64.95 74.5 75.2}
-check "slot 2 times" {trim::slot_times 2} {61.4 92.95 102.5 103.2}
-check "pause after read" {
-    lassign [trim::slot_times 3] - before read pause
-    expr {$before < $read && $read < $pause && $pause < [lindex [trim::slot_times 4] 1]}
-} 1
-check "restored nodes" {llength [trim::restore_nodes]} 159
+# probe slots: restore point 0.1 ns before the step, difference 0.05 ns before SAE, Q 0.5 ns before SAE falls
+check "slot 0 times" {trim::slot_times 0} {61.4 64.95 74.5}
+check "slot 2 times" {trim::slot_times 2} {61.4 97.95 107.5}
+check "restored nodes" {llength [trim::restore_nodes]} 135
 check "first restored nodes" {lrange [trim::restore_nodes] 0 2} \
     {xcolumn.xl.xsection.at0 xcolumn.xl.xsection.at1 xcolumn.xl.xsection.xsat.st}
-check "restored outputs" {lrange [trim::restore_nodes] 135 136} {q_l_t xcolumn.xl.xsection.qb_t}
-check "last restored node" {lindex [trim::restore_nodes] end} xcolumn.xdsae.comp2
-check "restored nodes once each" {llength [lsort -unique [trim::restore_nodes]]} 159
-check "restore elements" {lrange [split [trim::restore_elements {n1 n2}] \n] 1 4} \
-    {{v_hold0 hold0 0 0} {b_hold0 n1 hold0 i=v(restore)*(v(n1)-v(hold0))*1} {v_hold1 hold1 0 0} {b_hold1 n2 hold1 i=v(restore)*(v(n2)-v(hold1))*1}}
+check "last restored node" {lindex [trim::restore_nodes] end} xcolumn.xr.xsection.xsab.bm
+check "restore elements" {lrange [split [trim::restore_elements {n1 n2}] \n] 2 5} \
+    {{v_hold0 hold0 0 0} {s_hold0 n1 hold0 restore 0 hold_switch} {v_hold1 hold1 0 0} {s_hold1 n2 hold1 restore 0 hold_switch}}
 
 # trim pins of a set of codes, sign bit first, at the supply
-check "code sources" {
-    set sources [trim::code_sources {L_T -3 L_M 0 L_B 0 C_T 0 C_M 0 C_B 0 R_T 0 R_M 0 R_B 4} 1.8]
-    lmap source {v_trim_l_t3 v_trim_l_t2 v_trim_l_t1 v_trim_l_t0} {dict get $sources $source}
-} {1.8 0.0 1.8 1.8}
-check "code sources last amplifier" {
-    set sources [trim::code_sources {L_T -3 L_M 0 L_B 0 C_T 0 C_M 0 C_B 0 R_T 0 R_M 0 R_B 4} 1.62]
-    lmap source {v_trim_r_b3 v_trim_r_b2 v_trim_r_b1 v_trim_r_b0} {dict get $sources $source}
-} {0.0 1.62 0.0 0.0}
-check "code sources count" {dict size [trim::code_sources {L_T 1 L_M 0 L_B 0 C_T 0 C_M 0 C_B 0 R_T 0 R_M 0 R_B 0} 1.8]} 36
-check_error "code sources missing amplifier" {trim::code_sources {L_T 1} 1.8} "*L_M*"
-
-# sources are altered only when their value changes
-check "alter all at first" {
-    set trim::applied {}
-    trim::alter_commands {v_amp_l_t 0.01 v_trim_l_t3 1.8}
-} {{alter v_amp_l_t dc = 0.01} {alter v_trim_l_t3 dc = 1.8}}
-check "alter nothing unchanged" {trim::alter_commands {v_amp_l_t 0.01 v_trim_l_t3 1.8}} {}
-check "alter the changed one" {trim::alter_commands {v_amp_l_t 0.02 v_trim_l_t3 1.8}} {{alter v_amp_l_t dc = 0.02}}
-check "alter back" {trim::alter_commands {v_amp_l_t 0.01 v_trim_l_t3 1.8}} {{alter v_amp_l_t dc = 0.01}}
-check "alter equal numbers" {trim::alter_commands {v_trim_l_t3 1.80}} {}
-check_error "alter garbled" {trim::alter_commands {v_amp_l_t 0.0x1}} "not a number*"
-set trim::applied {}
+check "code commands" {lrange [trim::code_commands {L_T -3 L_M 0 L_B 0 C_T 0 C_M 0 C_B 0 R_T 0 R_M 0 R_B 4} 1.8] 0 3} \
+    {{alter v_trim_l_t3 dc = 1.8} {alter v_trim_l_t2 dc = 0.0} {alter v_trim_l_t1 dc = 1.8} {alter v_trim_l_t0 dc = 1.8}}
+check "code commands last amplifier" {lrange [trim::code_commands {L_T -3 L_M 0 L_B 0 C_T 0 C_M 0 C_B 0 R_T 0 R_M 0 R_B 4} 1.62] end-3 end} \
+    {{alter v_trim_r_b3 dc = 0.0} {alter v_trim_r_b2 dc = 1.62} {alter v_trim_r_b1 dc = 0.0} {alter v_trim_r_b0 dc = 0.0}}
+check_error "code commands missing amplifier" {trim::code_commands {L_T 1} 1.8} "*L_M*"
 
 # a transient that stops at a probe's breakpoint, and one that fails
 check "run paused" {trim::check_run {{145: condition met: stop  when time > 7.46e-08} {doAnalyses: pause requested} {tran simulation interrupted}}} 1

@@ -182,17 +182,17 @@ simulated in this configuration (see Pending items).
      - schematic
    * - Amplifier offset after trim (offset_trimmed)
      - at most 4 mV
-     - @TRIM_TT@
+     - 2.39 mV
      - tt, 5 samples
      - schematic
    * - Residual offset at the corner (offset_trimmed_corners, stretch)
      - 4 mV
-     - @TRIM_SS@
+     - 11.5 mV (missed)
      - ss_cold, 5 samples
      - schematic
    * - Offset before trim (offset_untrimmed, reported)
      - none
-     - @UNTRIM@
+     - 9.2 to 21.9 mV
      - all corners, 5 samples
      - schematic
    * - Read access, word line to latched code (access)
@@ -303,12 +303,13 @@ Other figures
      - 0
      - every corner
      - model
-   * - Read access in the model
+   * - Read access in the model, latch times taken with 30 fF on each input where the cycle's
+       latch, once ISO has opened, drives only its own nodes (22.0 ns on the transistors)
      - 25.9 ns
      - ss_cold
      - model
    * - Trim LSB at 1.8 V and 27 C, sections L, C and R
-     - @LSB@
+     - 2.3-2.7, 3.6-5.0 and 4.5-5.2 mV
      - tt, 5 samples
      - schematic
    * - Cell capacitance
@@ -420,7 +421,16 @@ together, measures both candidates of each search and keeps the one nearer zero,
 the residual of the chosen set again at the corner's own supply and temperature and the
 untrimmed offset.
 
-@TRIM_TEXT@
+The residual at 1.8 V and 27 C is 2.1 to 2.4 mV at tt. At the other corners, trimmed at 1.8 V
+and 27 C on their own process, the residual is 1.6 to 3.8 mV at sf_hot, 2.7 to 3.7 mV at
+fs_cold, 3.4 to 5.6 mV at ff_hot and 8.5 to 11.5 mV at ss_cold (five samples each). A tail finger
+moves the offset in proportion to the NMOS pair's overdrive, which changes with supply and
+temperature, so a code that cancels an offset at 1.8 V and 27 C over- or under-corrects
+elsewhere, most at 1.62 V and -40 C, where the overdrive is least. Section L's range (seven steps
+of 2.3 to 2.7 mV at tt) covers its largest untrimmed offset of the five samples at tt, 17.6 mV,
+only at its end (sample 5, code -7, residual 2.39 mV); doc/attempts/trim.rst records the attempts
+to widen it. The script runs at a relative tolerance of
+1e-4, where its offsets agree with those at 3e-5 within 0.05 mV (design notes).
 
 Area
 ----
@@ -462,7 +472,7 @@ ff_hot, and the amplifier and precharge pair couple their two inputs by 1.81 fF,
 configuration still simulates the schematic. With the drawing extracted in place of the schematic
 the signal falls to about 31 mV at ss_cold and fs_cold, so the extracted rows and the section's
 area in this configuration wait for a new drawing. The storage-diffusion fault stays a listed
-miss. The trim bench takes about 3 CPU-minutes a sample against the plan's 1.5.
+miss. The trim bench takes about 2.3 CPU-minutes a sample against the plan's 1.5.
 
 Figures
 -------

@@ -345,10 +345,13 @@ assembled from its drawn blocks yet) unless the row says otherwise.
      - serious
      - CI budget: 238 CPU-minutes in the last recorded run, the trim alone 124.8 (about 5 a
        sample against 1.5); the model bench and the flow add more.
-     - The trim's probes were cut to about half their cost with the same circuit, tolerance,
-       samples and figures; the model fault runs at one corner; the flow takes about 4
-       CPU-minutes.
-     - doc/cpu_time.rst from the CI run of the commit that doc/cpu_time.rst names: @CPU_ROW@
+     - The model fault runs at one corner, and the flow takes about 4 CPU-minutes. A cheaper
+       probe slot halved the trim's cost but misread two corners and was put back, so the trim
+       stays at about 2.3 CPU-minutes a sample, open (design notes, "Cheaper trim probes that
+       misread two corners").
+     - doc/cpu_time.rst from the CI run of commit 3de92c7: 165.8 CPU-minutes in all on this
+       machine, of which trim 58.5, function 39.0, signal 37.5, model 18.7, flow 3.9 and the
+       model's fault 2.8.
    * - 39
      - minor
      - A planted circuit fault moves the model and the transistors alike, so model_signal

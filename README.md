@@ -79,9 +79,9 @@ signoff/mldram.limits.toml.
 | function_tt | 72 reads | 72 | function, tt | met |
 | function_corners | 72 reads | 72 at every corner | function, all five | met |
 | signal | at least 40 mV | 42.1 mV (ss_cold 56.3, sf_hot 64.9, ff_hot 76.9, tt 82.5) | signal, fs_cold sample 1 | met on the fixed seeds, not for any draw (doc/attempts/signal.rst) |
-| offset_trimmed | at most 4 mV | @TRIM_TT@ | trim, tt | met |
-| offset_trimmed_corners (reported) | 4 mV | @TRIM_CORNERS@ | trim | reported |
-| offset_untrimmed (reported) | none | @UNTRIM@ | trim, all corners | reported |
+| offset_trimmed | at most 4 mV | 2.39 mV (sample 5) | trim, tt | met |
+| offset_trimmed_corners (reported) | 4 mV | 11.5 mV ss_cold, 5.6 ff_hot, 3.7 fs_cold, 3.8 sf_hot | trim | reported |
+| offset_untrimmed (reported) | none | 9.2 to 21.9 mV | trim, all corners | reported |
 | access | at most 30 ns | 22.0 ns | access, ss_cold | met |
 | droop | at most 100 mV | 46.9 mV | droop, ff_hot | met |
 | droop_200us (stretch) | at most 100 mV | 185 mV | droop, ff_hot | missed |
@@ -124,9 +124,9 @@ and 85 C: rise 0.74 ns, fall 1.25 ns against 2 ns, full VPP, no static current) 
 control drivers (edges 0.33 ns, skew 75 ps at ss_cold). The transfer ratio of a sub-bitline is
 0.30 at tt (Cbl 22.7 fF with switches, amplifier and estimated wire), the energy's idle supply
 current is 0.41 uA, and the trim LSB at 1.8 V and 27 C is 2.3 to 2.7 mV in section L, 3.6 to
-5.0 mV in C and 4.6 to 5.2 mV in R (tt). The trim figures are those of a converged solution
+5.0 mV in C and 4.5 to 5.2 mV in R (tt). The trim figures are those of a converged solution
 (relative tolerance 1e-4); the runs before commit cc52f34 took them at the simulator's default
-and carried errors of up to 5.7 mV. @CPU_TEXT@ Looser solver tolerances were measured and not used, because
+and carried errors of up to 5.7 mV. The whole CI run took 165.8 CPU-minutes by the shell's `times` and about 25 minutes on 8 cores (doc/cpu_time.rst), within the 200 CPU-minutes that a 2-core machine needs to stay inside CI's 120 minutes. The trim's 25 runs take 58.5 of them, about 2.3 a sample against the plan's 1.5, which stays open: a cheaper probe slot misread two corners and was put back (doc/design_notes.rst). Looser solver tolerances were measured and not used, because
 they change the function pattern's reads and the trim's offsets (doc/design_notes.rst).
 Design failures and their fixes are in doc/design_notes.rst, the review findings in
 doc/design_review.rst, the datasheet in doc/datasheet.rst, the signal and trim attempts in

@@ -178,6 +178,18 @@ module mldram_column_group #(
     return ca * cb / (ca + cb);
   endfunction
 
+  // a figure characterised at the four levels, linear between them and held beyond
+  function automatic real by_level(input real v, input real at_0, input real at_1, input real at_2,
+                                   input real at_3);
+    real position;
+    position = 3.0 * v / vdd;
+    if (position <= 0.0) return at_0;
+    if (position < 1.0) return at_0 + (at_1 - at_0) * position;
+    if (position < 2.0) return at_1 + (at_2 - at_1) * (position - 1.0);
+    if (position < 3.0) return at_2 + (at_3 - at_2) * (position - 2.0);
+    return at_3;
+  endfunction
+
   // a line's capacitance in the group that it shares in: across the section while REF joins its
   // side, along the bitline otherwise
   function automatic real line_capacitance(input int side);
@@ -299,20 +311,12 @@ module mldram_column_group #(
 
     largest = 0.0;
     for (k = 0; k < 18; k++)
-      if ((line[k] > previous[k] ? line[k] - previous[k] : previous[k] - line[k]) > largest)
-        largest = line[k] > previous[k] ? line[k] - previous[k] : previous[k] - line[k];
+      if ($abs(line[k] - previous[k]) > largest) largest = $abs(line[k] - previous[k]);
   endtask
 
   // a cell's idle leakage, its net current at its level with the line at VBLP
   function automatic real idle_current(input real v);
-    real position;
-    int k;
-    position = 3.0 * v / vdd;
-    if (position <= 0.0) return leakage[IDLE][0];
-    if (position >= 3.0) return leakage[IDLE][3];
-    k = $rtoi(position);
-    if (k > 2) k = 2;
-    return leakage[IDLE][k] + (leakage[IDLE][k+1] - leakage[IDLE][k]) * (position - k);
+    return by_level(v, leakage[IDLE][0], leakage[IDLE][1], leakage[IDLE][2], leakage[IDLE][3]);
   endfunction
 
   task automatic restore(input int k, input real shared);
@@ -331,14 +335,7 @@ module mldram_column_group #(
   endtask
 
   function automatic real data_kick_at(input real v);
-    real position;
-    int k;
-    position = 3.0 * v / vdd;
-    if (position <= 0.0) return data_kick[0];
-    if (position >= 3.0) return data_kick[3];
-    k = $rtoi(position);
-    if (k > 2) k = 2;
-    return data_kick[k] + (data_kick[k+1] - data_kick[k]) * (position - k);
+    return by_level(v, data_kick[0], data_kick[1], data_kick[2], data_kick[3]);
   endfunction
 
   task automatic trap(input int s, input int side);
@@ -509,19 +506,21 @@ module mldram #(
     return $sqrt(-2.0 * $ln(uniform())) * $cos(2.0 * 3.141592653589793 * uniform());
   endfunction
 
+  function automatic int signal_steps();
+    return $rtoi((SIGNAL_NS - core.wl_delay * 1e9) / core.STEP_NS);
+  endfunction
+
   // Signal, data group: the cell in section cell_section and the column's three lines joined by
   // the horizontal switches, integrated over the window
   task automatic data_signal(input int cell_section, input real v_cell, input real c_cell,
                              output real l0, output real l1, output real l2);
     real v[0:3], c_line, factor, mean, g_now;
-    int steps;
     c_line = core.c_data_line;
     v[0] = core.vblp;
     v[1] = core.vblp;
     v[2] = core.vblp;
     v[3] = v_cell;
-    steps = $rtoi((SIGNAL_NS - core.wl_delay * 1e9) / core.STEP_NS);
-    repeat (steps) begin
+    repeat (signal_steps()) begin
       g_now = core.conductance(core.ACCESS, v[3] < v[cell_section] ? v[3] : v[cell_section]);
       factor = $exp(-g_now * core.STEP_NS * 1e-9 * (c_cell + c_line) / (c_cell * c_line));
       mean = (c_cell * v[3] + c_line * v[cell_section]) / (c_cell + c_line);
@@ -545,14 +544,12 @@ module mldram #(
   task automatic reference_signal(input int section, input int side,
                                   output real t, output real m, output real b);
     real v[0:3], c_line, factor, mean, g_now;
-    int steps;
     c_line = core.c_reference_line;
     v[0] = core.vblp;
     v[1] = core.vblp;
     v[2] = core.vblp;
     v[3] = core.reference_level[section][side];
-    steps = $rtoi((SIGNAL_NS - core.wl_delay * 1e9) / core.STEP_NS);
-    repeat (steps) begin
+    repeat (signal_steps()) begin
       g_now = core.conductance(core.ACCESS, v[3] < v[1] ? v[3] : v[1]);
       factor = $exp(-g_now * core.STEP_NS * 1e-9 * (core.cs + c_line) / (core.cs * c_line));
       mean = (core.cs * v[3] + c_line * v[1]) / (core.cs + c_line);
@@ -587,17 +584,11 @@ module mldram #(
   // net current into a storage node with its line at VBLP, 0 V or VDD, linear between the
   // levels, with the channel part scaled by the access device's threshold draw
   function automatic real cell_current(input real v, input int line_state, input real channel_scale);
-    real position, total, junction_part;
-    int k;
-    position = 3.0 * v / core.vdd;
-    if (position < 0.0) position = 0.0;
-    if (position > 3.0) position = 3.0;
-    k = $rtoi(position);
-    if (k > 2) k = 2;
-    total = core.leakage[line_state][k]
-            + (core.leakage[line_state][k+1] - core.leakage[line_state][k]) * (position - k);
-    junction_part = core.junction[line_state][k]
-            + (core.junction[line_state][k+1] - core.junction[line_state][k]) * (position - k);
+    real total, junction_part;
+    total = core.by_level(v, core.leakage[line_state][0], core.leakage[line_state][1],
+                          core.leakage[line_state][2], core.leakage[line_state][3]);
+    junction_part = core.by_level(v, core.junction[line_state][0], core.junction[line_state][1],
+                                  core.junction[line_state][2], core.junction[line_state][3]);
     return junction_part + (total - junction_part) * channel_scale;
   endfunction
 

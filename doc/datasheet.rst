@@ -409,6 +409,10 @@ state, 65 us with the array idle). The project's retention row is held at ff_hot
 row's corner; sf_hot is reported. The amplifiers alone give a smaller untrimmed spread (3.5 mV in
 section L at tt, eight instances) than the trim bench measures in place (up to 21.9 mV in 45), so
 the level-error map is optimistic for section L wherever an offset would exceed the trim's range.
+The map's Signal ladders leave out the kicks that the column group model adds when a row opens
+(at ff_hot up to 37 mV on a level 3 data group and 33 mV on section R's reference), so its
+margins leave out that part of the model's Signal equation. The column group model, which
+model_signal compares with the transistors, adds them.
 
 Trim
 ----

@@ -476,7 +476,7 @@ ff_hot, and the amplifier and precharge pair couple their two inputs by 1.81 fF,
 configuration still simulates the schematic. With the drawing extracted in place of the schematic
 the signal falls to about 31 mV at ss_cold and fs_cold, so the extracted rows and the section's
 area in this configuration wait for a new drawing. The storage-diffusion fault stays a listed
-miss. The trim bench takes about 2.3 CPU-minutes a sample against the plan's 1.5.
+miss. The trim bench takes about 2.2 CPU-minutes a sample against the plan's 1.5.
 
 Figures
 -------

@@ -347,11 +347,11 @@ assembled from its drawn blocks yet) unless the row says otherwise.
        sample against 1.5); the model bench and the flow add more.
      - The model fault runs at one corner, and the flow takes about 4 CPU-minutes. A cheaper
        probe slot halved the trim's cost but misread two corners and was put back, so the trim
-       stays at about 2.3 CPU-minutes a sample, open (design notes, "Cheaper trim probes that
+       stays at about 2.2 CPU-minutes a sample, open (design notes, "Cheaper trim probes that
        misread two corners").
-     - doc/cpu_time.rst from the CI run of commit 3de92c7: 165.8 CPU-minutes in all on this
-       machine, of which trim 58.5, function 39.0, signal 37.5, model 18.7, flow 3.9 and the
-       model's fault 2.8.
+     - doc/cpu_time.rst from the CI run of commit 1a3279f: 157.5 CPU-minutes in all on this
+       machine, of which trim 53.9, function 41.7, signal 37.6, model 13.2, flow 2.9 and the
+       model's fault 3.3.
    * - 39
      - minor
      - A planted circuit fault moves the model and the transistors alike, so model_signal

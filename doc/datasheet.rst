@@ -182,7 +182,7 @@ simulated in this configuration (see Pending items).
      - schematic
    * - Amplifier offset after trim (offset_trimmed)
      - at most 4 mV
-     - 2.39 mV
+     - 2.39 mV from rest; missed after a previous decision (pending)
      - tt, 5 samples
      - schematic
    * - Residual offset at the corner (offset_trimmed_corners, stretch)
@@ -299,7 +299,8 @@ Other figures
      - 204 us at ff_hot, 65 us at sf_hot, 11.3 ms at tt
      - 
      - model
-   * - Wrong reads over the array, every cell and level, trimmed residual offsets
+   * - Wrong reads over the array, every cell and level, with the schematic's parameters and
+       residual offsets trimmed from rest
      - 0
      - every corner
      - model
@@ -425,10 +426,10 @@ together, measures both candidates of each search and keeps the one nearer zero,
 the residual of the chosen set again at the corner's own supply and temperature and the
 untrimmed offset.
 
-The residual at 1.8 V and 27 C is 2.1 to 2.4 mV at tt. At the other corners, trimmed at 1.8 V
-and 27 C on their own process, the residual is 1.6 to 3.8 mV at sf_hot, 2.7 to 3.7 mV at
-fs_cold, 3.4 to 5.6 mV at ff_hot and 8.5 to 11.5 mV at ss_cold (five samples each). A tail finger
-moves the offset in proportion to the NMOS pair's overdrive, which changes with supply and
+The residual at 1.8 V and 27 C is 2.1 to 2.4 mV at tt, measured from rest; after a previous
+read cycle the residual exceeds 4 mV. At the other corners, trimmed at 1.8 V and 27 C on their
+own process, the residual is 1.6 to 3.8 mV at sf_hot, 2.7 to 3.7 mV at fs_cold, 3.4 to
+5.6 mV at ff_hot and 8.5 to 11.5 mV at ss_cold (five samples each). A tail finger moves the offset in proportion to the NMOS pair's overdrive, which changes with supply and
 temperature, so a code that cancels an offset at 1.8 V and 27 C over- or under-corrects
 elsewhere, most at 1.62 V and -40 C, where the overdrive is least. Section L's range (seven steps
 of 2.3 to 2.7 mV at tt) covers its largest untrimmed offset of the five samples at tt, 17.6 mV,
@@ -476,7 +477,8 @@ ff_hot, and the amplifier and precharge pair couple their two inputs by 1.81 fF,
 configuration still simulates the schematic. With the drawing extracted in place of the schematic
 the signal falls to about 31 mV at ss_cold and fs_cold, so the extracted rows and the section's
 area in this configuration wait for a new drawing. The storage-diffusion fault stays a listed
-miss. The trim bench takes about 2.2 CPU-minutes a sample against the plan's 1.5.
+miss. The trim residual is measured from rest, and after a previous read cycle it exceeds 4 mV.
+The trim bench takes about 2.2 CPU-minutes a sample against the plan's 1.5.
 
 Figures
 -------

@@ -24,6 +24,11 @@ namespace eval trim {
     variable slot_ns 16.5
     variable restore_ns 0.1
     variable max_slots 40
+
+    # in use: the measured cycle follows a lead trim cycle of lead_ns whose amplifiers all decide on
+    # a step of lead_amplitude volts (about 50 mV at the inputs), high or low by its sign
+    variable lead_ns 80.0
+    variable lead_amplitude 0.3
     variable amplifier_nodes {st sc sp ft0 ft1 ft2 fc0 fc1 fc2 zt zc qm bm}
     # the latches' decisions move with the time step's tolerance: at the simulator's default of 1e-3
     # section R's untrimmed offsets came out up to 5.7 mV from those at 1e-4 and 3e-5, which agree
@@ -347,8 +352,10 @@ proc trim::restore_elements {nodes} {
     return $text
 }
 
-# times in ns of a probe in slot k (0 is the cycle's own firing): restore point, input difference, Q
-proc trim::slot_times {slot} {
+# times in ns of a probe in slot k (0 is the cycle's own firing): restore point, input difference, Q;
+# after a lead cycle every time is one lead cycle later
+proc trim::slot_times {slot {lead 0}} {
+    variable lead_ns
     variable start_ns
     variable step_ns
     variable isolate_step
@@ -358,9 +365,10 @@ proc trim::slot_times {slot} {
     variable restore_ns
     variable slot_ns
     set shift [expr {$slot * $slot_ns}]
-    set restore [expr {$start_ns + $isolate_step * $step_ns + $step_at_ns - $restore_ns}]
-    set before [expr {$start_ns + $sense_step * $step_ns - 0.05 + $shift}]
-    set read [expr {$start_ns + ($read_step + 1) * $step_ns - 0.5 + $shift}]
+    set offset [expr {$lead == 0 ? 0.0 : $lead_ns}]
+    set restore [expr {$offset + $start_ns + $isolate_step * $step_ns + $step_at_ns - $restore_ns}]
+    set before [expr {$offset + $start_ns + $sense_step * $step_ns - 0.05 + $shift}]
+    set read [expr {$offset + $start_ns + ($read_step + 1) * $step_ns - 0.5 + $shift}]
     list $restore $before $read
 }
 
@@ -376,8 +384,9 @@ proc trim::defined_subckts {file} {
     return $names
 }
 
-# the kit's header and sign-off's netlist, the design files that the netlist does not define, and the plain trim deck
-proc trim::write_deck {path header netlist root} {
+# the kit's header and sign-off's netlist, the design files that the netlist does not define, the plain
+# trim deck and its waves, from rest or after a lead cycle
+proc trim::write_deck {path header netlist root waves} {
     set deck "trim: column group trim cycle\n"
     append deck ".include $header\n"
     if {$netlist ne ""} { append deck ".include $netlist\n" }
@@ -393,6 +402,7 @@ proc trim::write_deck {path header netlist root} {
     variable reltol
     append deck ".option klu bypass=1 reltol=$reltol\n"
     append deck ".include [file join $root benches include trim_cycle.spice]\n"
+    append deck ".include [file join $root benches include trim_$waves.spice]\n"
     set restore [file join [file dirname $path] restore.spice]
     append deck ".include $restore\n"
     append deck ".end\n"
@@ -407,9 +417,13 @@ proc trim::write_deck {path header netlist root} {
 # one ngspice session; it reads sign-off's start-up file like every other bench, whose
 # compatibility mode and skipped model checks also cut the netlist's loading from 30 s to 5 s
 
-proc trim::open_session {deck log} {
+proc trim::open_session {deck log lead} {
     variable session
     variable session_log
+    variable session_lead
+    variable run
+    set session_lead $lead
+    set run {}
     set session [open [list |ngspice -p $deck 2>@1] r+]
     fconfigure $session -buffering line
     set session_log [open $log w]
@@ -463,8 +477,12 @@ proc trim::check_run {lines} {
     return $paused
 }
 
-# the transient in progress: its supply and temperature, and the slot of its last probe
-namespace eval trim { variable run {} }
+# the transient in progress: its supply, temperature and lead decision, and the slot of its last probe;
+# whether the session's deck has a lead cycle
+namespace eval trim {
+    variable run {}
+    variable session_lead 0
+}
 
 # the trim pins' sources for a set of codes
 proc trim::code_commands {codes supply} {
@@ -482,21 +500,29 @@ proc trim::code_commands {codes supply} {
 # one probe with the given codes and step amplitudes; returns decisions and input differences.
 # The first probe at a supply and temperature is the trim cycle's own firing; the next ones take
 # the following slots of the same transient, which restore the amplifier side to the cycle's state.
-# New codes are set while SAE is still high, before the restore
-proc trim::cycle {supply temperature vpp codes amplitudes} {
+# New codes are set while SAE is still high, before the restore. With lead at 1 or -1 the measured
+# cycle follows a lead cycle that decided high or low, so every probe starts from the state that
+# the lead decision left, as a cycle in use does; at 0 it starts from the operating point
+proc trim::cycle {supply temperature vpp codes amplitudes {lead 0}} {
     variable amplifiers
     variable run
     variable max_slots
     variable tran_step
+    variable lead_amplitude
+    variable session_lead
 
-    set key [list $supply $temperature $vpp]
+    if {$lead ni {-1 0 1}} { error "lead decision $lead is not -1, 0 or 1" }
+    if {($lead != 0) != $session_lead} {
+        error "a probe with lead $lead on a deck whose waves have [expr {$session_lead ? {a} : {no}}] lead cycle"
+    }
+    set key [list $supply $temperature $vpp $lead]
     set commands {}
     foreach name $amplifiers {
         lappend commands "alter v_amp_[string tolower $name] dc = [dict get $amplitudes $name]"
     }
     if {$run ne "" && [dict get $run key] eq $key && [dict get $run slot] < $max_slots} {
         set slot [expr {[dict get $run slot] + 1}]
-        lassign [slot_times $slot] - - read
+        lassign [slot_times $slot $lead] - - read
         lappend commands {*}[code_commands $codes $supply]
         lappend commands "delete all" "stop when time > [expr {$read + 0.1}]n" "resume"
     } else {
@@ -505,20 +531,21 @@ proc trim::cycle {supply temperature vpp codes amplitudes} {
         foreach {source value} [list v_vdd $supply v_vblp [expr {$supply / 2.0}] v_vpp $vpp] {
             lappend commands "alter $source dc = $value"
         }
+        if {$lead != 0} { lappend commands "alter e_lead_base gain = [expr {$lead * $lead_amplitude}]" }
         lappend commands {*}[code_commands $codes $supply]
         lappend commands "option temp=$temperature"
         set saves [lmap node [restore_nodes] {format v(%s) $node}]
         foreach name $amplifiers { lappend saves "v(q_[string tolower $name])" }
         lappend commands "delete all" "destroy all" "save [join $saves { }]"
-        lassign [slot_times 0] - - read
-        lassign [slot_times $max_slots] - - last
+        lassign [slot_times 0 $lead] - - read
+        lassign [slot_times $max_slots $lead] - - last
         lappend commands "stop when time > [expr {$read + 0.1}]n" "tran $tran_step [expr {$last + 0.1}]n"
     }
     check_run [send [join $commands \n]]
     dict set run key $key
     dict set run slot $slot
 
-    lassign [slot_times $slot] restore before read
+    lassign [slot_times $slot $lead] restore before read
     set commands {}
     set wanted {}
     foreach name $amplifiers {
@@ -533,6 +560,15 @@ proc trim::cycle {supply temperature vpp codes amplitudes} {
             lappend wanted ${kind}_$lower
         }
     }
+    # the lead cycle's decisions, read as the measured cycle's are one lead cycle earlier
+    if {$slot == 0 && $lead != 0} {
+        lassign [slot_times 0] - - lead_read
+        foreach name $amplifiers {
+            set lower [string tolower $name]
+            lappend commands "meas tran ml_$lower find v(q_$lower) at=${lead_read}n" "echo @r l_$lower \$&ml_$lower"
+            lappend wanted l_$lower
+        }
+    }
     # the cycle's own firing gives the values that every later slot restores
     if {$slot == 0} {
         set index 0
@@ -545,6 +581,12 @@ proc trim::cycle {supply temperature vpp codes amplitudes} {
     }
 
     set values [parse_results [send [join $commands \n]] $wanted]
+    if {$slot == 0 && $lead != 0} {
+        foreach name $amplifiers {
+            set high [expr {[dict get $values l_[string tolower $name]] > 0.5 * $supply}]
+            if {$high != ($lead > 0)} { error "lead cycle: $name did not decide [expr {$lead > 0 ? {high} : {low}}]" }
+        }
+    }
     set decisions [dict create]
     set differences [dict create]
     foreach name $amplifiers {
@@ -569,11 +611,11 @@ proc trim::zero_amplitudes {} {
 }
 
 # a window that misses the flip is widened and searched again, up to widen_rounds times
-proc trim::measure_offsets {supply temperature vpp codes windows steps} {
+proc trim::measure_offsets {supply temperature vpp codes windows steps {lead 0}} {
     variable widen_rounds
     set state [bisect_init $windows]
     for {set i 0} {$i < $steps} {incr i} {
-        lassign [cycle $supply $temperature $vpp $codes [bisect_amplitudes $state]] decisions differences
+        lassign [cycle $supply $temperature $vpp $codes [bisect_amplitudes $state] $lead] decisions differences
         set state [bisect_update $state $decisions $differences]
     }
     for {set round 0} {$round < $widen_rounds} {incr round} {
@@ -584,7 +626,7 @@ proc trim::measure_offsets {supply temperature vpp codes windows steps} {
         set part [dict filter $state script {name entry} {expr {$name in $missing}}]
         for {set i 0} {$i < $steps} {incr i} {
             set amplitudes [dict merge [bisect_amplitudes $state] [bisect_amplitudes $part]]
-            lassign [cycle $supply $temperature $vpp $codes $amplitudes] decisions differences
+            lassign [cycle $supply $temperature $vpp $codes $amplitudes $lead] decisions differences
             set part [bisect_update $part [dict filter $decisions script {name value} {expr {$name in $missing}}] \
                           [dict filter $differences script {name value} {expr {$name in $missing}}]]
         }
@@ -627,8 +669,8 @@ proc trim::run {} {
     }
 
     set deck [file join $directory trim.sp]
-    write_deck $deck $setting(HEADER) $setting(NETLIST) $root
-    open_session $deck [file join $directory ngspice.log]
+    write_deck $deck $setting(HEADER) $setting(NETLIST) $root rest
+    open_session $deck [file join $directory ngspice.log] 0
 
     # search at 1.8 V and 27 C
     set state [search_init $amplifiers]
@@ -689,11 +731,35 @@ proc trim::run {} {
     set untrimmed [measure_offsets $setting(VDD) $setting(TEMP) $setting(VPP) $zero_codes $windows $untrimmed_steps]
     close_session
 
+    # the chosen codes in use, after a lead cycle that decided high and after one that decided low,
+    # at 1.8 V and 27 C only
+    set in_use [dict create]
+    if {$nominal} {
+        set deck [file join $directory trim_lead.sp]
+        write_deck $deck $setting(HEADER) $setting(NETLIST) $root lead
+        open_session $deck [file join $directory ngspice_lead.log] 1
+        set windows [dict create]
+        foreach name $amplifiers {
+            dict set windows $name [window [dict get $residuals $name] $candidate_span 0 $coupling_ratio]
+        }
+        foreach lead {1 -1} {
+            dict set in_use $lead [measure_offsets 1.8 27 3.3 $codes $windows $corner_steps $lead]
+        }
+        close_session
+    }
+
     foreach name $amplifiers {
         puts [format "code %s %s, residual %.2f mV, untrimmed %.2f mV" $name \
                   [format_code [dict get $codes $name]] [dict get $residuals $name] [dict get $untrimmed $name]]
     }
     puts [format "residual_mv = %.3f" [worst [dict values $residuals]]]
+    if {$nominal} {
+        foreach name $amplifiers {
+            puts [format "in use %s after high %.2f mV, after low %.2f mV" $name \
+                      [dict get $in_use 1 $name] [dict get $in_use -1 $name]]
+        }
+        puts [format "in_use_mv = %.3f" [worst [concat [dict values [dict get $in_use 1]] [dict values [dict get $in_use -1]]]]]
+    }
     puts [format "untrimmed_mv = %.3f" [worst [dict values $untrimmed]]]
     foreach section $sections {
         set lsb [section_lsb $section $candidates $offsets_low $offsets_high]

@@ -10,22 +10,7 @@ rvblp vblp_src VBLP 20
 cvblp VBLP 0 10p
 vss VSS 0 0
 
-* trim cycle controls, in steps of 5 ns from 5 ns: GEN 1, rows 1 to 3, REF0 and REF1 3 to 10,
-* SWT0 and SWT1 5 to 6, ISO 5 to 10, PRE 5, EQ 5 to 9, RW0 and RW1 again 8 to 12, SAE 12 to 13;
-* one-volt waves are scaled to the supply, so that a changed VDD needs no new waves.
-* Probe slots: after the cycle's own SAE the bench fires SAE again every 16.5 ns; before each
-* firing, the restore wave (1.8 ns) holds every node on the amplifiers' side of Isolate at its
-* value 1.4 ns after Isolate, through elements that tools/trim.tcl adds, so that one cycle
-* serves several probes
-v_gen_wave gen_wave 0 pwl(0 0 10n 0 10.1n 1 15n 1 15.1n 0)
-v_rw_wave rw_wave 0 pwl(0 0 10n 0 10.1n 1 25n 1 25.1n 0 45n 0 45.1n 1 70n 1 70.1n 0)
-v_gw_wave gw_wave 0 pwl(0 0 10n 0 10.1n 1 25n 1 25.1n 0)
-v_ref_wave ref_wave 0 pwl(0 0 20n 0 20.1n 1 60n 1 60.1n 0)
-v_swt_wave swt_wave 0 pwl(0 0 30n 0 30.1n 1 40n 1 40.1n 0)
-v_iso_wave iso_wave 0 pwl(0 1 5n 1 5.1n 0 30n 0 30.1n 1 60n 1 60.1n 0)
-v_pre_wave pre_wave 0 pwl(0 1 5n 1 5.1n 0 30n 0 30.1n 1 35n 1 35.1n 0)
-v_eq_wave eq_wave 0 pwl(0 1 5n 1 5.1n 0 30n 0 30.1n 1 55n 1 55.1n 0)
-v_sae_wave sae_wave 0 pulse(0 1 65n 0.1n 0.1n 9.9n 16.5n)
+* the cycle's waves come from trim_rest.spice or trim_lead.spice
 b_GEN GEN_src 0 v=v(gen_wave)*v(vdd_src)
 r_GEN GEN_src GEN 100
 b_REF0 REF0_src 0 v=v(ref_wave)*v(vdd_src)
@@ -168,66 +153,65 @@ v_TRIM_R_B0 TRIM_R_B0_src 0 0
 r_TRIM_R_B0 TRIM_R_B0_src TRIM_R_B0 1k
 
 * bench only: a differential step through 1 fF onto the isolated amplifier nodes, 1.5 ns after Isolate
-* and at the same point of every probe slot, of the amplitude that v_AMP_* holds
-v_step_gate step_gate 0 pulse(0 1 61.5n 0.1n 0.1n 14.4n 16.5n)
-v_restore restore 0 pulse(0 1 75.9n 0.1n 0.1n 1.8n 16.5n)
-v_AMP_L_T amp_L_T 0 0
+* and at the same point of every probe slot, of the amplitude that v_AMP_* holds above lead_base,
+* which carries the lead cycle's step in use
+v_AMP_L_T amp_L_T lead_base 0
 b_STEPP_L_T stepp_L_T_src 0 v=v(amp_L_T)*v(step_gate)
 r_STEPP_L_T stepp_L_T_src stepp_L_T 100
 c_STEPP_L_T stepp_L_T xcolumn.xl.xsection.at0 1f
 b_STEPN_L_T stepn_L_T_src 0 v=-v(amp_L_T)*v(step_gate)
 r_STEPN_L_T stepn_L_T_src stepn_L_T 100
 c_STEPN_L_T stepn_L_T xcolumn.xl.xsection.at1 1f
-v_AMP_L_M amp_L_M 0 0
+v_AMP_L_M amp_L_M lead_base 0
 b_STEPP_L_M stepp_L_M_src 0 v=v(amp_L_M)*v(step_gate)
 r_STEPP_L_M stepp_L_M_src stepp_L_M 100
 c_STEPP_L_M stepp_L_M xcolumn.xl.xsection.am0 1f
 b_STEPN_L_M stepn_L_M_src 0 v=-v(amp_L_M)*v(step_gate)
 r_STEPN_L_M stepn_L_M_src stepn_L_M 100
 c_STEPN_L_M stepn_L_M xcolumn.xl.xsection.am1 1f
-v_AMP_L_B amp_L_B 0 0
+v_AMP_L_B amp_L_B lead_base 0
 b_STEPP_L_B stepp_L_B_src 0 v=v(amp_L_B)*v(step_gate)
 r_STEPP_L_B stepp_L_B_src stepp_L_B 100
 c_STEPP_L_B stepp_L_B xcolumn.xl.xsection.ab0 1f
 b_STEPN_L_B stepn_L_B_src 0 v=-v(amp_L_B)*v(step_gate)
 r_STEPN_L_B stepn_L_B_src stepn_L_B 100
 c_STEPN_L_B stepn_L_B xcolumn.xl.xsection.ab1 1f
-v_AMP_C_T amp_C_T 0 0
+v_AMP_C_T amp_C_T lead_base 0
 b_STEPP_C_T stepp_C_T_src 0 v=v(amp_C_T)*v(step_gate)
 r_STEPP_C_T stepp_C_T_src stepp_C_T 100
 c_STEPP_C_T stepp_C_T xcolumn.xc.xsection.at0 1f
 b_STEPN_C_T stepn_C_T_src 0 v=-v(amp_C_T)*v(step_gate)
 r_STEPN_C_T stepn_C_T_src stepn_C_T 100
 c_STEPN_C_T stepn_C_T xcolumn.xc.xsection.at1 1f
-v_AMP_C_M amp_C_M 0 0
+v_AMP_C_M amp_C_M lead_base 0
 b_STEPP_C_M stepp_C_M_src 0 v=v(amp_C_M)*v(step_gate)
 r_STEPP_C_M stepp_C_M_src stepp_C_M 100
 c_STEPP_C_M stepp_C_M xcolumn.xc.xsection.am0 1f
 b_STEPN_C_M stepn_C_M_src 0 v=-v(amp_C_M)*v(step_gate)
 r_STEPN_C_M stepn_C_M_src stepn_C_M 100
 c_STEPN_C_M stepn_C_M xcolumn.xc.xsection.am1 1f
-v_AMP_C_B amp_C_B 0 0
+v_AMP_C_B amp_C_B lead_base 0
 b_STEPP_C_B stepp_C_B_src 0 v=v(amp_C_B)*v(step_gate)
 r_STEPP_C_B stepp_C_B_src stepp_C_B 100
 c_STEPP_C_B stepp_C_B xcolumn.xc.xsection.ab0 1f
 b_STEPN_C_B stepn_C_B_src 0 v=-v(amp_C_B)*v(step_gate)
 r_STEPN_C_B stepn_C_B_src stepn_C_B 100
 c_STEPN_C_B stepn_C_B xcolumn.xc.xsection.ab1 1f
-v_AMP_R_T amp_R_T 0 0
+v_AMP_R_T amp_R_T lead_base 0
 b_STEPP_R_T stepp_R_T_src 0 v=v(amp_R_T)*v(step_gate)
 r_STEPP_R_T stepp_R_T_src stepp_R_T 100
 c_STEPP_R_T stepp_R_T xcolumn.xr.xsection.at0 1f
 b_STEPN_R_T stepn_R_T_src 0 v=-v(amp_R_T)*v(step_gate)
 r_STEPN_R_T stepn_R_T_src stepn_R_T 100
 c_STEPN_R_T stepn_R_T xcolumn.xr.xsection.at1 1f
-v_AMP_R_M amp_R_M 0 0
+v_AMP_R_M amp_R_M lead_base 0
 b_STEPP_R_M stepp_R_M_src 0 v=v(amp_R_M)*v(step_gate)
 r_STEPP_R_M stepp_R_M_src stepp_R_M 100
 c_STEPP_R_M stepp_R_M xcolumn.xr.xsection.am0 1f
 b_STEPN_R_M stepn_R_M_src 0 v=-v(amp_R_M)*v(step_gate)
 r_STEPN_R_M stepn_R_M_src stepn_R_M 100
 c_STEPN_R_M stepn_R_M xcolumn.xr.xsection.am1 1f
-v_AMP_R_B amp_R_B 0 0
+v_AMP_R_B amp_R_B lead_base 0
 b_STEPP_R_B stepp_R_B_src 0 v=v(amp_R_B)*v(step_gate)
 r_STEPP_R_B stepp_R_B_src stepp_R_B 100
 c_STEPP_R_B stepp_R_B xcolumn.xr.xsection.ab0 1f

@@ -104,7 +104,7 @@ check_error "bisect outside range" {run_bisection {A 20.0} 0.1 0.0 0.12 7} "*out
 proc run_widened {offsets_mv range steps rounds} {
     set ::model_offsets $offsets_mv
     rename trim::cycle trim::cycle_ngspice
-    proc trim::cycle {supply temperature vpp codes amplitudes} {
+    proc trim::cycle {supply temperature vpp codes amplitudes {lead 0}} {
         set decisions [dict create]
         set differences [dict create]
         dict for {name amplitude} $amplitudes {
@@ -211,6 +211,12 @@ check_error "parse failed measure" {trim::parse_results {{ meas tran q_l_t find 
 # probe slots: restore point 0.1 ns before the step, difference 0.05 ns before SAE, Q 0.5 ns before SAE falls
 check "slot 0 times" {trim::slot_times 0} {61.4 64.95 74.5}
 check "slot 2 times" {trim::slot_times 2} {61.4 97.95 107.5}
+check "slot 0 times after a lead cycle" {trim::slot_times 0 1} {141.4 144.95 154.5}
+check "slot 2 times after a lead cycle" {trim::slot_times 2 -1} {141.4 177.95 187.5}
+check_error "lead decision outside" {trim::cycle 1.8 27 3.3 {} {} 2} "lead decision 2*"
+check_error "lead on a deck without a lead cycle" {set trim::session_lead 0; trim::cycle 1.8 27 3.3 {} {} 1} "*have no lead cycle"
+check_error "no lead on a deck with a lead cycle" {set trim::session_lead 1; trim::cycle 1.8 27 3.3 {} {} 0} "*have a lead cycle"
+set trim::session_lead 0
 check "restored nodes" {llength [trim::restore_nodes]} 135
 check "first restored nodes" {lrange [trim::restore_nodes] 0 2} \
     {xcolumn.xl.xsection.at0 xcolumn.xl.xsection.at1 xcolumn.xl.xsection.xsat.st}

@@ -1,6 +1,6 @@
 * trimmed cross-coupled sense amplifier
 
-.subckt sense_amp BLT BLC SAE SAPB EQ TRIM3 TRIM2 TRIM1 TRIM0 WE D DB Q QB VDD VBLP VSS
+.subckt sense_amp BLT BLC SAE SAPB TRIM3 TRIM2 TRIM1 TRIM0 WE D DB Q QB VDD VSS
 
 * latch pair: low-Vt so that section L's inputs (0.65 V at 1.62 V, -40 C) still give overdrive, 1 um2 for about 5 mV sigma
 xnt BLT BLC st VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -56,28 +56,13 @@ xwt BLT WE D VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42
 xwc BLC WE DB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * outputs: Q is nor(BLC, SAPB) and QB nor(BLT, SAPB), minimum devices on both nodes
-* SAPB high opens the pull-up and grounds the output, so nothing conducts while the latch inputs sit mid-rail.
-* The latch-gated pmos sits on VDD, so its inner node idles at VDD: on the output side it kept the
-* last decision and moved the next offset by several millivolts
-xqpe Q SAPB qm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xqp qm BLC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* SAPB high opens the pull-up and grounds the output, so nothing conducts while the latch inputs sit mid-rail
+xqpe qm SAPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xqp Q BLC qm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xqn Q BLC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xqg Q SAPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbpe QB SAPB bm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbp bm BLT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbpe bm SAPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbp QB BLT bm VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbn QB BLT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbg QB SAPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* equalize with the lines: both tails and the pmos source to VBLP, every finger node to VSS, so each
-* firing starts from the same state whatever the last decision or the time since it; without this the
-* off side's finger network kept the charge of SAE's last fall and cancelled most of the code's step
-xrt0 ft0 EQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrt1 ft1 EQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrt2 ft2 EQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrc0 fc0 EQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrc1 fc1 EQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrc2 fc2 EQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrst st EQ VBLP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrsc sc EQ VBLP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrsp sp EQ VBLP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends sense_amp

@@ -185,6 +185,11 @@ simulated in this configuration (see Pending items).
      - 2.39 mV from rest; missed after a previous decision (pending)
      - tt, 5 samples
      - schematic
+   * - Offset after trim, after a trim cycle that decided high or low (offset_in_use)
+     - at most 4 mV
+     - 23.4 mV (missed, pending)
+     - tt, 5 samples
+     - schematic
    * - Residual offset at the corner (offset_trimmed_corners, stretch)
      - 4 mV
      - 11.5 mV (missed)
@@ -426,8 +431,9 @@ together, measures both candidates of each search and keeps the one nearer zero,
 the residual of the chosen set again at the corner's own supply and temperature and the
 untrimmed offset.
 
-The residual at 1.8 V and 27 C is 2.1 to 2.4 mV at tt, measured from rest; after a previous
-read cycle the residual exceeds 4 mV. At the other corners, trimmed at 1.8 V and 27 C on their
+The residual at 1.8 V and 27 C is 2.1 to 2.4 mV at tt, measured from rest. After a trim cycle
+that decided high or low, the offset at the same codes is 13.9 to 23.4 mV (row offset_in_use),
+because a code then barely moves the offset (design notes). At the other corners, trimmed at 1.8 V and 27 C on their
 own process, the residual is 1.6 to 3.8 mV at sf_hot, 2.7 to 3.7 mV at fs_cold, 3.4 to
 5.6 mV at ff_hot and 8.5 to 11.5 mV at ss_cold (five samples each). A tail finger moves the offset in proportion to the NMOS pair's overdrive, which changes with supply and
 temperature, so a code that cancels an offset at 1.8 V and 27 C over- or under-corrects
@@ -477,7 +483,8 @@ ff_hot, and the amplifier and precharge pair couple their two inputs by 1.81 fF,
 configuration still simulates the schematic. With the drawing extracted in place of the schematic
 the signal falls to about 31 mV at ss_cold and fs_cold, so the extracted rows and the section's
 area in this configuration wait for a new drawing. The storage-diffusion fault stays a listed
-miss. The trim residual is measured from rest, and after a previous read cycle it exceeds 4 mV.
+miss. The trim residual is measured from rest, and after a previous decision the offset at the
+chosen codes is up to 23.4 mV (doc/attempts/offset_in_use.rst).
 The trim bench takes about 2.2 CPU-minutes a sample against the plan's 1.5.
 
 Figures

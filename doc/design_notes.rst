@@ -423,37 +423,10 @@ Trim step lost after a previous decision
 ----------------------------------------
 
 Every trim figure was taken from the operating point, at the amplifiers' first firing, but in use an amplifier always has a read or trim cycle behind it.
-At the codes found from rest, the offset after a trim cycle that had decided was 13.9 to 23.4 mV against 2.1 to 2.4 mV from rest, about the untrimmed spread (``trim`` bench with its lead cycle, tt, five samples, schematic).
+At the codes found from rest, the offset after a trim cycle that decided high or low is 13.9 to 23.4 mV against 2.1 to 2.4 mV from rest (``trim`` bench with its lead cycle, tt, five samples, schematic).
 For a code of either sign the other side's sign switch is off, so that side's finger network floats.
 SAE's fall kicks it to about -0.3 V, where it stays, and when SAE rises again the off side's fingers draw charge from their tail into it, which cancels most of the extra tail current that the code adds on the other side.
 The tails and the PMOS source also recover slowly from SAE's fall, so they sit at other levels after a firing than at rest, and the output stages' inner nodes keep the last decision.
 
-Each fix was tried on scratch copies of the amplifier (``trim`` bench, tt, three to five samples, schematic; each change of instances draws other mismatch, so the samples are not the same amplifiers).
-The in-use offset was first taken in the trim cycle's timing and, from the fifth change on, with EQ dropped five steps before SAE as in a read:
-
-============================================================= ==================================================
-Change                                                        Result
-============================================================= ==================================================
-finger nodes to VSS while SAPB is high                        up to 3.7 mV between the two last decisions and
-                                                              residuals up to 9.2 mV: the resets still conduct
-                                                              while SAE rises
-the same with 4 um long resets, inner output nodes reset      residuals up to 20.6 mV
-fingers switched on their drain side, sources on VSS          every search ran to the end of its range: the
-                                                              switch chain's capacitance on one tail outweighs
-                                                              its current
-finger nodes to VSS on EQ                                     up to 4.3 mV between the last decisions
-and the output stages reordered, the tails joined on EQ       0.3 mV between the last decisions, but up to
-                                                              3.5 mV between rest and use
-and the tails and PMOS source to the inputs on EQ             up to 8.4 mV between rest and use: the tails stay
-                                                              at the level that the inputs had when EQ opened
-off side's sign node joined to its tail while SAPB is high    every search ran to the end of its range
-tails and PMOS source to VBLP on EQ, with the finger resets   0.25 mV between the last decisions and 0.6 mV
-and the reordered outputs (kept)                              between rest and use
-============================================================= ==================================================
-
-The amplifier now has EQ and VBLP pins. While EQ is high, minimum switches hold both tails and the PMOS source at VBLP and every finger node at VSS, and EQ falls two steps before SAE in the trim cycle and five in a read, so no reset conducts while SAE rises.
-At VBLP neither latch pair has more than about 0.15 V of gate drive at any section's level, and with EQ held while idle the column group's idle supply current is 0.04 uA, against 0.41 uA before (``energy`` bench, tt, schematic).
-The latch-gated PMOS of each output stage now sits on VDD and the SAPB-gated one on the output, so the inner node idles at VDD.
-The trim bench measures every code it chooses again in use, after a lead cycle that decided high and after one that decided low, with EQ dropped five steps before SAE as in a read (row ``offset_in_use``).
-With the change, that offset is 1.9 to 3.1 mV, the residual from rest 1.5 to 3.0 mV and the dependence on the last decision at most 0.25 mV; the energy row reads 5.06 pJ at tt and access 22.7 ns at ss_cold (``trim``, ``energy`` and ``access`` benches, schematic).
-The drawn amplifier grew to 15.66 by 36.44 um and the section to 71.88 by 47.9 um, and the transfer ratio of the extracted section fell by 0.001 to 0.002 (0.219 at ff_hot, 0.243 at tt, 0.271 at ss_cold), about 0.001 of it from the reordered output PMOS, whose channel now forms at the line's level.
+An amplifier equalized at VBLP on EQ, with every finger node reset, met the row (1.9 to 3.1 mV in use), but it lost the pre-sense gain that the floating tails give and missed the signal row at ss_cold and fs_cold (28.0 and 36.8 mV).
+No change that kept both rows was found, so the amplifier is unchanged and the row stays pending (doc/attempts/offset_in_use.rst).

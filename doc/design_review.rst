@@ -367,3 +367,10 @@ assembled from its drawn blocks yet) unless the row says otherwise.
        model alone.
      - ``logic`` bench: 0 failures over 374 cycles and 360 checked reads; the planted
        read_without_restore gives 96 wrong reads.
+   * - 41
+     - serious
+     - Codes set from rest barely move the offset after a previous decision (13.9 to 23.4 mV in
+       use at tt).
+     - Row offset_in_use, pending: an amplifier equalized at VBLP met it but missed the signal row
+       at ss_cold and fs_cold.
+     - doc/attempts/offset_in_use.rst.

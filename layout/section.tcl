@@ -223,29 +223,6 @@ proc bridge {instance layer names labelled} {
 bridge amp metal2 {VSS WE VDD SAPB SAE} {WE SAPB SAE}
 bridge precharge metal1 {VSS PRE EQ VBLP PREB EQB VDD} {PRE EQ VBLP PREB EQB}
 
-# each amplifier's EQ and VBLP leave it toward the array on metal3, clear of
-# the bitline jogs, and drop onto its precharge pair's line, drawn on where no
-# bridge reaches.  The metal1 pad keeps to the line's west edge, since EQ's
-# line lies 0.74 um from PRE's
-proc link {band name} {
-    global via pad
-    lassign [port_rect amp$band $name] west low - high
-    lassign [port_rect precharge$band $name] line_west line_low line_east line_high
-    set y [middle $low $high]
-    set x [expr {$line_west + $via / 2}]
-    rect metal3 $west $low [expr {$x + 0.19}] $high
-    rect metal1 $line_west [expr {min($line_low, $y - $pad / 2)}] $line_east [expr {max($line_high, $y + $pad / 2)}]
-    rect metal1 $line_west [expr {$y - $pad / 2}] [expr {$line_west + $via}] [expr {$y + $pad / 2}]
-    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect via1 [expr {$x - $via / 2}] [expr {$y - $via / 2}] [expr {$x + $via / 2}] [expr {$y + $via / 2}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-foreach band {B M T} {
-    link $band EQ
-    link $band VBLP
-}
-
 # supplies from the array's north bars to the T amplifier and precharge rails.
 # The VSS bar carries no label, so it is taken level with the top of the
 # labelled VSS line and as thick as the VDD bar.

@@ -120,7 +120,7 @@ device 0 xwt n $unit_w $min_l WE BLT D
 tap 0 n VSS
 
 space 1 [expr {$min_l + 0.58}]
-device 1 xqp p $unit_w $min_l BLC qm VDD
+device 1 xqp p $unit_w $min_l BLC qm Q
 dummy 1 p $latch_p_w $latch_l VDD
 device 1 xpta p $latch_p_w $latch_l BLC sp BLT
 space 1 [expr {$pair_gap - 2 * $device_gap}]
@@ -129,7 +129,7 @@ device 1 xptb p $latch_p_w $latch_l BLC sp BLT
 space 1 [expr {$pair_gap - 2 * $device_gap}]
 device 1 xpcb p $latch_p_w $latch_l BLT BLC sp
 dummy 1 p $latch_p_w $latch_l VDD
-device 1 xbp p $unit_w $min_l BLT VDD bm
+device 1 xbp p $unit_w $min_l BLT QB bm
 space 1 [expr {$min_l + 0.58}]
 
 # row 2: pmos enables, the shared one in two halves about the axis.  Gates
@@ -137,30 +137,17 @@ space 1 [expr {$min_l + 0.58}]
 # would share a diffusion are drawn apart.
 tap 2 p VDD
 device 2 xsip p $unit_w $min_l TRIM3 s3b VDD
-device 2 xqpe p $unit_w $min_l SAPB Q qm
+device 2 xqpe p $unit_w $min_l SAPB VDD qm
 device 2 xpea p $enable_w $min_l SAPB VDD sp
 device 2 xpeb p $enable_w $min_l SAPB sp VDD
-device 2 xbpe p $unit_w $min_l SAPB bm QB
+device 2 xbpe p $unit_w $min_l SAPB bm VDD
 tap 2 p VDD
 
-# row 3: output grounding, the nmos half of the sign inverter and the
-# equalizing switches, T side on the left as in row 4.  The sp switch sits
-# on the axis, under sp's trunk, and the sign inverter beside it faces a gap
-# of its own width, so the row stays a mirror image.
+# row 3: output grounding and the nmos half of the sign inverter
 tap 3 n VSS
-device 3 xrt2 n $unit_w $min_l EQ ft2 VSS
-device 3 xrt1 n $unit_w $min_l EQ ft1 VSS
-device 3 xrt0 n $unit_w $min_l EQ ft0 VSS
-device 3 xrst n $unit_w $min_l EQ st VBLP
 device 3 xqg n $unit_w $min_l SAPB Q VSS
 device 3 xsin n $unit_w $min_l TRIM3 s3b VSS
-device 3 xrsp n $unit_w $min_l EQ sp VBLP
-space 3 [expr {$min_l + 0.58}]
 device 3 xbg n $unit_w $min_l SAPB VSS QB
-device 3 xrsc n $unit_w $min_l EQ VBLP sc
-device 3 xrc0 n $unit_w $min_l EQ VSS fc0
-device 3 xrc1 n $unit_w $min_l EQ VSS fc1
-device 3 xrc2 n $unit_w $min_l EQ VSS fc2
 tap 3 n VSS
 
 # row 4: tails, sign and magnitude switches
@@ -201,11 +188,6 @@ set pairs {st sc ft0 fc0 ft1 fc1 ft2 fc2 zt zc D DB QB Q bm qm}
 set trunk_pairs {TRIM3 TRIM2 TRIM1 TRIM0 VDD SAPB}
 # the nets that leave through the edge away from the array, on their trunks
 set exits {TRIM3 TRIM2 TRIM1 TRIM0 D DB Q QB}
-# the two nets that leave through the edge toward the array, on mirrored
-# trunks, for the section to join them to the precharge pair's lines.  They
-# keep a column pitch outside the bitline entries, so that beside the
-# amplifier they pass neither the bitline jogs nor the precharge pair.
-set array_exits {EQ VBLP}
 
 # x placement about a common axis
 
@@ -246,11 +228,8 @@ for {set row 0} {$row < $row_count} {incr row} {
             set gate_channel [expr {[dict exists $gate_channels $name] ? [dict get $gate_channels $name] : "g$row"}]
             set index 0
             foreach net $nets {
-                set at [expr {$center + ($index - $fingers / 2.0) * [pitch $l]}]
                 if {$net ni $latch_nets} {
-                    lappend points(sd$row,$net) $at
-                } elseif {$row == 0 && $gate in $latch_nets} {
-                    lappend drain_x($net) $at
+                    lappend points(sd$row,$net) [expr {$center + ($index - $fingers / 2.0) * [pitch $l]}]
                 }
                 if {$index < $fingers && $gate ni $latch_nets && ![string match dummy* $name]} {
                     lappend points($gate_channel,$gate) [expr {$center + ($index + 0.5 - $fingers / 2.0) * [pitch $l]}]
@@ -264,11 +243,6 @@ for {set row 0} {$row < $row_count} {incr row} {
     set rows($row) $placed
 }
 
-# the bitlines enter from below on the outermost latch drains, which mirror each other
-set entry(BLT) [tcl::mathfunc::min {*}$drain_x(BLT)]
-set entry(BLC) [tcl::mathfunc::max {*}$drain_x(BLC)]
-set exit_clear [expr {$entry(BLC) - $axis + $column_pitch}]
-
 # trunk positions
 
 foreach key [array names points] {
@@ -281,7 +255,7 @@ proc tcl::mathfunc::mean {args} {
 }
 
 foreach net [array names channels] {
-    if {[llength $channels($net)] > 1 || $net in $exits || $net in $array_exits} {
+    if {[llength $channels($net)] > 1 || $net in $exits} {
         set xs {}
         foreach channel $channels($net) {lappend xs {*}$points($channel,$net)}
         set desired($net) [tcl::mathfunc::mean {*}$xs]
@@ -299,7 +273,6 @@ proc channel_index {channel} {
 proc channel_range {net} {
     set indices [lmap channel $::channels($net) {channel_index $channel}]
     if {$net in $::exits} {lappend indices [expr {2 * $::row_count}]}
-    if {$net in $::array_exits} {lappend indices -1}
     return [list [tcl::mathfunc::min {*}$indices] [tcl::mathfunc::max {*}$indices]]
 }
 
@@ -308,7 +281,6 @@ proc trunk_free {x net} {
     foreach {taken taken_low taken_high} $::taken {
         if {abs($x - $taken) < $::column_pitch - 1e-6 && $low <= $taken_high && $high >= $taken_low} {return 0}
     }
-    if {$net in $::array_exits && abs($x - $::axis) < $::exit_clear - 1e-6} {return 0}
     return [expr {$x > $::margin + 0.199 && $x < $::width - $::margin - 0.199}]
 }
 
@@ -330,8 +302,7 @@ foreach {net mirror} $pairs {
         lappend pair_list [list $net $mirror [expr {abs($desired($net) - $axis)}]]
     }
 }
-# the array exits go first, being the only trunks held away from the axis
-set pair_list [concat [list [list {*}$array_exits 0]] [lsort -real -index 2 $pair_list]]
+set pair_list [lsort -real -index 2 $pair_list]
 foreach {net mirror} $trunk_pairs {
     lappend pair_list [list $net $mirror [expr {abs($desired($net) - $axis)}]]
 }
@@ -565,6 +536,7 @@ for {set row 0} {$row < $row_count} {incr row} {
                 if {$row == 0} {
                     mcon_at $x $line_y($net)
                     lappend reach($net) [list $x 0.145]
+                    lappend drain_x($net) $x
                 }
             } else {
                 # strap toward the gap, clear of the gate contact
@@ -616,7 +588,9 @@ foreach net $latch_nets {
     }
 }
 
-# the bitlines' entries from below
+# the bitlines enter from below on the outermost latch drains, which mirror each other
+set entry(BLT) [tcl::mathfunc::min {*}$drain_x(BLT)]
+set entry(BLC) [tcl::mathfunc::max {*}$drain_x(BLC)]
 foreach net $latch_nets {
     vertical $entry($net) 0 $row_line(0) $latch_wire
     rect m1 [expr {$entry($net) - 0.115}] [expr {$row_line(0) - 0.145}] [expr {$entry($net) + 0.115}] [expr {$row_line(0) + 0.145}]
@@ -655,7 +629,6 @@ foreach net [array names trunk] {
         via2 $x $ty
     }
     if {$net in $exits} {lappend ys [expr {$height - 0.17}]}
-    if {$net in $array_exits} {lappend ys 0.17}
     rect m3 [expr {$x - 0.17}] [expr {[tcl::mathfunc::min {*}$ys] - 0.17}] [expr {$x + 0.17}] [expr {[tcl::mathfunc::max {*}$ys] + 0.17}]
 }
 
@@ -668,11 +641,9 @@ proc edge_label {net layer x1 y1 x2 y2} {
 }
 
 set port_index 0
-foreach net {BLT BLC SAE SAPB EQ TRIM3 TRIM2 TRIM1 TRIM0 WE D DB Q QB VDD VBLP VSS} {
+foreach net {BLT BLC SAE SAPB TRIM3 TRIM2 TRIM1 TRIM0 WE D DB Q QB VDD VSS} {
     if {$net in $latch_nets} {
         edge_label $net metal1 [expr {$entry($net) - 0.115}] 0 [expr {$entry($net) + 0.115}] 0.3
-    } elseif {$net in $array_exits} {
-        edge_label $net metal3 [expr {$trunk($net) - 0.17}] 0 [expr {$trunk($net) + 0.17}] 0.3
     } elseif {[dict exists $across $net]} {
         set ty [track_y [dict get $across $net] $net]
         edge_label $net metal2 0 [expr {$ty - 0.15}] 0.3 [expr {$ty + 0.15}]

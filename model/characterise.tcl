@@ -439,7 +439,7 @@ proc characterise::amplifiers_text {} {
         append text "xlsae_$index sae_$index sapb_$index VDD VSS row_load_ctl\n"
         foreach level {l c r} {
             set name ${level}_$index
-            append text "xamp_$name t_$name c_$name sae_$index sapb_$index EQ TRIM3 TRIM2 TRIM1 TRIM0 OFF OFF OFF q_$name qb_$name VDD VBLP VSS sense_amp\n"
+            append text "xamp_$name t_$name c_$name sae_$index sapb_$index TRIM3 TRIM2 TRIM1 TRIM0 OFF OFF OFF q_$name qb_$name VDD VSS sense_amp\n"
             append text "xpre_$name t_$name c_$name PRE PREB EQ EQB level_$level VDD VSS precharge\n"
             append text "vamp_$name amp_$name 0 0\n"
             append text "bstepp_$name stepp_$name 0 v=v(amp_$name)*v(step_wave)\n"

@@ -731,8 +731,8 @@ proc trim::run {} {
     set untrimmed [measure_offsets $setting(VDD) $setting(TEMP) $setting(VPP) $zero_codes $windows $untrimmed_steps]
     close_session
 
-    # the chosen codes in use: after a lead cycle that decided high and after one that decided low, with
-    # EQ dropped as early before SAE as in a read, at 1.8 V and 27 C only
+    # the chosen codes in use, after a lead cycle that decided high and after one that decided low,
+    # at 1.8 V and 27 C only
     set in_use [dict create]
     if {$nominal} {
         set deck [file join $directory trim_lead.sp]

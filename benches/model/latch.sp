@@ -15,17 +15,10 @@ xlsae SAE SAPB VDD VSS row_load_ctl
 rtrim trim VSS 1k
 roff OFF VSS 100
 
-* EQ until 1 ns equalizes the tails to VBLP, as in the cycle before SAE
-veq eq_src 0 pwl(0 {vdd} 1n {vdd} 1.2n 0)
-req eq_src EQ 100
-vvblp vblp_src 0 {vdd/2}
-rvblp vblp_src VBLP 20
-cvblp VBLP 0 10p
-
 * one amplifier a section, BLT 20 mV above BLC around VBLP + 0.3 (Vref - VBLP), each input on 30 fF
-xamp_l tl cl SAE SAPB EQ trim trim trim trim OFF OFF OFF ql qbl VDD VBLP VSS sense_amp
-xamp_c tc cc SAE SAPB EQ trim trim trim trim OFF OFF OFF qc qbc VDD VBLP VSS sense_amp
-xamp_r tr cr SAE SAPB EQ trim trim trim trim OFF OFF OFF qr qbr VDD VBLP VSS sense_amp
+xamp_l tl cl SAE SAPB trim trim trim trim OFF OFF OFF ql qbl VDD VSS sense_amp
+xamp_c tc cc SAE SAPB trim trim trim trim OFF OFF OFF qc qbc VDD VSS sense_amp
+xamp_r tr cr SAE SAPB trim trim trim trim OFF OFF OFF qr qbr VDD VSS sense_amp
 ctl tl VSS 30f
 ccl cl VSS 30f
 ctc tc VSS 30f

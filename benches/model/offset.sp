@@ -11,11 +11,7 @@ rvdd vdd_src VDD 0.5
 cvdd VDD 0 200p
 vss VSS 0 0
 
-* VBLP, to which the amplifiers' tails equalize, and the decision levels VBLP + 0.3 (Vref - VBLP) of
-* sections L, C and R, at which the precharge pairs hold the inputs
-bvblp vblp_src 0 v=0.5*v(vdd_src)
-rvblp vblp_src VBLP 20
-cvblp VBLP 0 10p
+* decision levels VBLP + 0.3 (Vref - VBLP) of sections L, C and R
 blevel_l level_l_src 0 v=0.4*v(vdd_src)
 rlevel_l level_l_src level_l 20
 clevel_l level_l 0 10p
@@ -56,6 +52,7 @@ xsense sense sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.
 * for every three of them, a precharge pair on each, and the bench's input step through 1 fF on each input
 .include amplifiers.spice
 
-* the default solver: with KLU a probe of the equalized amplifiers took over six minutes, against 9 s
-.option num_threads=1
+* the idle latches' floating tails defeat Newton's method at the operating point, which then needs
+* gmin stepping after 100 iterations, so every probe starts with gmin stepping
+.option num_threads=1 klu noopiter
 .end

@@ -80,6 +80,7 @@ signoff/mldram.limits.toml.
 | function_corners | 72 reads | 72 at every corner | function, all five | met on the schematic, missed on the drawn section (pending) |
 | signal | at least 40 mV | 42.1 mV (ss_cold 56.3, sf_hot 64.9, ff_hot 76.9, tt 82.5) | signal, fs_cold sample 1 | met on the schematic, missed on the drawn section (pending) |
 | offset_trimmed | at most 4 mV | 2.39 mV (sample 5) | trim, tt | met from rest, missed after a previous decision (pending) |
+| offset_in_use | at most 4 mV | 23.4 mV (sample 4, R_T) | trim, tt, after a trim cycle that decided high or low | missed (pending) |
 | offset_trimmed_corners (reported) | 4 mV | 11.5 mV ss_cold, 5.6 ff_hot, 3.7 fs_cold, 3.8 sf_hot | trim | reported |
 | offset_untrimmed (reported) | none | 9.2 to 21.9 mV | trim, all corners | reported |
 | access | at most 30 ns | 22.0 ns | access, ss_cold | met |

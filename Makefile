@@ -3,9 +3,9 @@ CORNER ?= tt
 BENCHES := function signal trim access droop energy wordline_driver control_driver
 
 # make all builds what sign-off reads; each bench target runs one bench at one corner
-.PHONY: all logic tests ci signoff pending sweeps crossed layout flow maps $(BENCHES) clean
+.PHONY: all logic tests ci signoff pending sweeps crossed layout flow maps words extracted $(BENCHES) clean
 
-all: logic model layout build/gen/signal_measures.spice build/gen/section_drawn.spice
+all: logic model layout build/gen/signal_measures.spice build/gen/words_measures.spice build/gen/section_drawn.spice
 
 # the drawn section's schematic for LVS: design/section.spice without its estimated wire, which only the
 # schematic simulation of signoff/mldram.toml carries
@@ -15,10 +15,14 @@ build/gen/section_drawn.spice: design/section.spice
 	  grep -v '^cw' design/section.spice; } > $@
 	! grep -q '^c' $@
 
-# the signal bench's measures, compared with the committed copy by sign-off
+# the signal and words benches' measures, compared with the committed copies by sign-off
 build/gen/signal_measures.spice: tools/signal_measures.tcl
 	mkdir -p build/gen
 	tclsh $< > $@
+
+build/gen/words_measures.spice: tools/signal_measures.tcl
+	mkdir -p build/gen
+	tclsh $< words > $@
 
 include mk/logic.mk
 include mk/model.mk
@@ -28,6 +32,7 @@ $(BENCHES): all
 
 tests: logic
 	tclsh tests/trim/run.tcl
+	tclsh tests/signal_measures/run.tcl
 	tclsh tests/model/bench.tcl
 	tclsh tests/model/characterise.tcl
 	python3 tests/cpu_time/run.py
@@ -65,6 +70,21 @@ layout:
 	  mkdir -p build/layout/$$block; rm -f build/layout/$$block/$$block.gds; \
 	  $(MAGIC) layout/$$block.tcl < /dev/null > build/layout/$$block.log 2>&1 || exit 1; \
 	  test -s build/layout/$$block/$$block.gds || { tail -5 build/layout/$$block.log; exit 1; }; \
+	done
+
+# the signal pattern with the extreme neighbour words at every corner over its rows' samples, outside CI
+WORDS_CORNERS ?= tt ss_cold ff_hot fs_cold sf_hot
+words: all
+	for corner in $(WORDS_CORNERS); do \
+	  signoff sim signoff/extra/words.toml words --corner $$corner --out build/words/$$corner || exit 1; \
+	done
+
+# the column group's benches on the drawn section, extracted, without mismatch, outside CI
+EXTRACTED_RUNS ?= words:tt words:ss_cold words:ff_hot words:fs_cold words:sf_hot
+extracted: all
+	for run in $(EXTRACTED_RUNS); do \
+	  signoff sim signoff/extra/extracted.toml $${run%%:*} --corner $${run##*:} --samples 0 \
+	    --out build/extracted/$${run%%:*}_$${run##*:} || exit 1; \
 	done
 
 # the sequencer through the stock flow on sky130hd, and its timing one library at a time, into build/flow

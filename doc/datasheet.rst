@@ -334,10 +334,14 @@ Other figures
      - 0.221 (0.245 tt, 0.272 ss_cold)
      - ff_hot, ``signoff/section.toml``
      - extracted
-   * - Worst-level signal, extracted section, no mismatch
-     - 47.8, 30.8 and 31.8 mV
-     - tt, ss_cold and fs_cold, single runs of ``signoff sim`` on the drawing of commit 87bdddd
+   * - Worst-level signal with the extreme neighbour words, extracted section, no mismatch
+     - 15.1 mV (9.1 ff_hot, 30.8 fs_cold, 7.1 sf_hot); at ss_cold 101 of 120 cells read right
+     - tt, ``words`` bench (``make extracted``), the drawing of commit 87bdddd
      - extracted
+   * - Worst-level signal with the extreme neighbour words, five samples
+     - 41.7 mV (47.1 ss_cold, 56.0 sf_hot, 63.3 ff_hot, 66.4 tt)
+     - fs_cold sample 3, ``words`` bench (``make words``)
+     - schematic
    * - Restored level error, worst level
      - 57 mV (level 3)
      - tt
@@ -481,8 +485,9 @@ signoff/pending lists what is not met yet. The drawn section passes DRC and LVS,
 sub-bitline is about 30 fF with its amplifier and precharge input against the 20.4 fF budget at
 ff_hot, and the amplifier and precharge pair couple their two inputs by 1.81 fF, so this
 configuration still simulates the schematic. With the drawing extracted in place of the schematic
-the signal falls to about 31 mV at ss_cold and fs_cold, so the extracted rows and the section's
-area in this configuration wait for a new drawing. The storage-diffusion fault stays a listed
+the words bench's signal is 15.1 mV at tt and 30.8 mV at fs_cold, and at ss_cold it misreads
+level 3 beside level 0s, so the extracted rows and the section's area in this configuration wait
+for a new drawing. The storage-diffusion fault stays a listed
 miss. The trim residual is measured from rest, and after a previous decision the offset at the
 chosen codes is up to 23.4 mV (doc/attempts/offset_in_use.rst).
 The trim bench takes about 2.2 CPU-minutes a sample against the plan's 1.5.

@@ -430,3 +430,12 @@ The tails and the PMOS source also recover slowly from SAE's fall, so they sit a
 
 An amplifier equalized at VBLP on EQ, with every finger node reset, met the row (1.9 to 3.1 mV in use), but it lost the pre-sense gain that the floating tails give and missed the signal row at ss_cold and fs_cold (28.0 and 36.8 mV).
 No change that kept both rows was found, so the amplifier is unchanged and the row stays pending (doc/attempts/offset_in_use.rst).
+
+Signal pattern that never read the worst words
+----------------------------------------------
+
+The signal bench reads level 0 and level 3 only in column T, beside levels 1 and 2, but a level's margin also depends on the levels of the other two columns of its row.
+A level 0 in column T of section L's row 0, read by L's amplifier, has 86.8 mV beside levels 1 and 2 and 68.3 mV beside two level 3s on the schematic, and 48.1 against 17.2 mV on the extracted section (``words`` bench, tt, no mismatch).
+The ``words`` bench (``make words``) therefore runs the signal pattern and then, in every section, a lone level 0 beside two level 3s in rows 0 and 1 and a lone level 3 beside two level 0s in rows 2 and 3, in each column in turn, each word read back in the next cycle.
+Its 56 cycles take about 5.5 CPU-minutes a run, so it stays outside CI.
+The results are in doc/attempts/signal.rst.

@@ -245,7 +245,7 @@ assembled from its drawn blocks yet) unless the row says otherwise.
        (doc/attempts/transfer_ratio.rst). The amplifier and the precharge pair also couple their
        two inputs by 1.81 fF, which alone costs about 9 mV of signal at tt. Proposed: REF switches
        that join lines end to end, a smaller latch input, the two inputs kept apart.
-     - ``transfer`` bench of signoff/section.toml, extracted section: 0.221 at ff_hot, 0.245 at tt, 0.272 at ss_cold against 0.29, pending; the same bench on the schematic without wire gives 16.3 fF. ``signal`` at tt without mismatch: 47.8 mV on the extracted section of commit 87bdddd against 83.3 mV on the schematic, and 74.1 mV on the schematic with the 1.81 fF added (single runs).
+     - ``transfer`` bench of signoff/section.toml, extracted section: 0.221 at ff_hot, 0.245 at tt, 0.272 at ss_cold against 0.29, pending; the same bench on the schematic without wire gives 16.3 fF. ``words`` bench without mismatch on the extracted section (``make extracted``, drawing of commit 87bdddd): 15.1 mV at tt, 9.1 at ff_hot, 30.8 at fs_cold, 7.1 at sf_hot, and 101 of 120 cells right at ss_cold. The 1.81 fF put on the schematic takes the signal bench at tt from 83.3 to 74.1 mV (single runs).
    * - 28
      - serious
      - The transfer bench took the line's whole step when the word line opened the cell,

@@ -1,5 +1,5 @@
 LOGIC_DIR := build/logic
-LOGIC_PATTERNS := function signal access energy trim
+LOGIC_PATTERNS := function signal words access energy trim
 LOGIC_RTL := rtl/sequencer.sv
 IVERILOG ?= iverilog
 VVP ?= vvp

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# writes the measures of the signal bench: one line a read margin, a restored-level error a written cell
-# usage: tclsh tools/signal_measures.tcl > benches/include/signal_measures.spice
+# writes the measures of the signal bench, or with the argument words of the words bench: one line a
+# read margin, a restored-level error a written cell
+# usage: tclsh tools/signal_measures.tcl [words] > benches/include/signal_measures.spice
 
 set step 5e-9
 set cycle_length 125e-9
@@ -21,6 +22,26 @@ set pattern {
     {R 1 {} {0 1 2}}
 }
 
+# the words bench goes on, as benches/logic/sequencer_cosim.sv does, with a lone level 0 beside two 3s
+# in rows 0 and 1 and a lone 3 beside two 0s in rows 2 and 3 of every section, each column in turn
+proc lone_word {column lone} {
+    lmap x {0 1 2} {expr {$x == $column ? $lone : 3 - $lone}}
+}
+set bench [lindex $argv 0]
+if {$bench ni {"" words}} { error "unknown bench $bench" }
+if {$bench eq "words"} {
+    foreach row {0 1 2 3} {
+        set lone [expr {$row < 2 ? 0 : 3}]
+        for {set k 0} {$k <= 3} {incr k} {
+            foreach section {L C R} {
+                set written [expr {$k < 3 ? [lone_word $k $lone] : {}}]
+                set read [expr {$k > 0 ? [lone_word [expr {$k - 1}] $lone] : {}}]
+                lappend pattern [list $section $row $written $read]
+            }
+        }
+    }
+}
+
 proc node {section name} {
     return "xcolumn.x[string tolower $section].xsection.$name"
 }
@@ -30,15 +51,14 @@ proc storage {section row column} {
     return "v([node $section xarray.s[string tolower $column]$row$side])"
 }
 
+# a balanced tree of two-argument calls, which keeps the parser's nesting shallow for long lists
 proc nested {function names} {
-    set expression [lindex $names 0]
-    foreach name [lrange $names 1 end] {
-        set expression "$function\($expression,$name\)"
-    }
-    return $expression
+    if {[llength $names] == 1} { return [lindex $names 0] }
+    set half [expr {[llength $names] / 2}]
+    return "$function\([nested $function [lrange $names 0 $half-1]],[nested $function [lrange $names $half end]]\)"
 }
 
-puts "* measures of the signal bench, written by tools/signal_measures.tcl; edit that script, not this file"
+puts "* measures of the [expr {$bench eq {} ? {signal} : $bench}] bench, written by tools/signal_measures.tcl; edit that script, not this file"
 puts ""
 
 set margins {}
@@ -65,7 +85,8 @@ foreach entry $pattern {
             }
         }
     }
-    if {$written ne ""} {
+    # the words bench leaves out the storage nodes, which an extracted section does not name
+    if {$written ne "" && $bench eq ""} {
         # level left in the cell once the next cycle begins
         set at [expr {$start + $cycle_length - $sample_lead}]
         foreach column $columns level $written {
@@ -80,6 +101,7 @@ foreach entry $pattern {
 
 puts ""
 puts ".meas tran worst_raw_mv param='[nested min $margins]'"
+if {$bench eq "words"} { exit }
 foreach level {0 1 2 3} {
     set absolute {}
     foreach name [dict get $errors $level] { lappend absolute "abs($name)" }

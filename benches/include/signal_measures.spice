@@ -145,8 +145,8 @@
 .meas tran m7_rb_r find v(xcolumn.xr.xsection.ab0) at=9.523e-07
 .meas tran m7_rb param='-1*(m7_rb_c-m7_rb_r)*1000'
 
-.meas tran worst_raw_mv param='min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(m4_lt,m4_ct),m4_rt),m4_lm),m4_cm),m4_rm),m4_lb),m4_cb),m4_rb),m5_lt),m5_ct),m5_rt),m5_lm),m5_cm),m5_rm),m5_lb),m5_cb),m5_rb),m6_lt),m6_ct),m6_rt),m6_lm),m6_cm),m6_rm),m6_lb),m6_cb),m6_rb),m7_lt),m7_ct),m7_rt),m7_lm),m7_cm),m7_rm),m7_lb),m7_cb),m7_rb)'
-.meas tran level0_error_mv param='max(max(abs(e0_t),abs(e3_t)),abs(e6_t))'
-.meas tran level1_error_mv param='max(max(max(max(max(abs(e0_m),abs(e1_b)),abs(e2_b)),abs(e3_m)),abs(e4_b)),abs(e6_m))'
-.meas tran level2_error_mv param='max(max(max(max(max(abs(e0_b),abs(e1_m)),abs(e2_m)),abs(e3_b)),abs(e4_m)),abs(e6_b))'
-.meas tran level3_error_mv param='max(max(abs(e1_t),abs(e2_t)),abs(e4_t))'
+.meas tran worst_raw_mv param='min(min(min(min(min(m4_lt,m4_ct),min(m4_rt,m4_lm)),min(min(m4_cm,m4_rm),min(m4_lb,min(m4_cb,m4_rb)))),min(min(min(m5_lt,m5_ct),min(m5_rt,m5_lm)),min(min(m5_cm,m5_rm),min(m5_lb,min(m5_cb,m5_rb))))),min(min(min(min(m6_lt,m6_ct),min(m6_rt,m6_lm)),min(min(m6_cm,m6_rm),min(m6_lb,min(m6_cb,m6_rb)))),min(min(min(m7_lt,m7_ct),min(m7_rt,m7_lm)),min(min(m7_cm,m7_rm),min(m7_lb,min(m7_cb,m7_rb))))))'
+.meas tran level0_error_mv param='max(abs(e0_t),max(abs(e3_t),abs(e6_t)))'
+.meas tran level1_error_mv param='max(max(abs(e0_m),max(abs(e1_b),abs(e2_b))),max(abs(e3_m),max(abs(e4_b),abs(e6_m))))'
+.meas tran level2_error_mv param='max(max(abs(e0_b),max(abs(e1_m),abs(e2_m))),max(abs(e3_b),max(abs(e4_m),abs(e6_b))))'
+.meas tran level3_error_mv param='max(abs(e1_t),max(abs(e2_t),abs(e4_t)))'

@@ -61,6 +61,11 @@ module sequencer_cosim #(
     end
   endfunction
 
+  // a word with one column at level lone and the other two at 3 - lone
+  function automatic logic [5:0] lone_word(input int column, input logic [1:0] lone);
+    for (int x = 0; x < 3; x++) lone_word[2*x +: 2] = x == column ? lone : 2'd3 - lone;
+  endfunction
+
   function automatic logic [6:0] correct_pairs();
     int count;
     count = 0;
@@ -141,7 +146,7 @@ module sequencer_cosim #(
           cycle(WRITE, s, r, level_word(s, r, 1), 1, level_word(s, r, 0));
       for (int r = 0; r < 4; r++)
         for (int s = 0; s < 3; s++) cycle(READ, s, r, 6'd0, 1, level_word(s, r, 1));
-    end else if (pattern == "signal") begin
+    end else if (pattern == "signal" || pattern == "words") begin
       // a true row of L, a complement row of C and both kinds of row of R, each written then
       // read; a write's own Sense reads the previous data, and no two cycles in a row share a section
       cycle(WRITE, 0, 0, 6'b100100, 0, 6'd0);
@@ -152,6 +157,14 @@ module sequencer_cosim #(
       cycle(READ, 2, 0, 6'd0, 1, 6'b011011);
       cycle(WRITE, 1, 3, 6'b100100, 1, 6'b011011);
       cycle(READ, 2, 1, 6'd0, 1, 6'b100100);
+      // then in every section a lone level 0 beside two 3s (rows 0 and 1) and a lone 3 beside
+      // two 0s (rows 2 and 3) in each column in turn, each word read by the next cycle of its row
+      if (pattern == "words")
+        for (int r = 0; r < 4; r++)
+          for (int k = 0; k <= 3; k++)
+            for (int s = 0; s < 3; s++)
+              cycle(k < 3 ? WRITE : READ, s, r, k < 3 ? lone_word(k, r < 2 ? 2'd0 : 2'd3) : 6'd0,
+                    k > 0, k > 0 ? lone_word(k - 1, r < 2 ? 2'd0 : 2'd3) : 6'd0);
     end else if (pattern == "access") begin
       cycle(WRITE, 1, 0, 6'b100011, 0, 6'd0);
       cycle(READ, 1, 0, 6'd0, 1, 6'b100011);

@@ -110,3 +110,26 @@ The rest comes from the longer line (the transfer ratio of column T in section R
 The dummy cells of the true rows (RW0, GW0) also end 6 to 14 mV below those of the complement rows in every section (C: -18.7 against -4.1 mV from the schematic), where the schematic holds them equal, so a true-row and a complement-row read see different references.
 
 The next attempt on the drawing is therefore the amplifier's and the precharge pair's inputs kept apart, equal Share units on M, T and B, and the dummy rows drawn alike on both sides, together with the shorter line of doc/attempts/transfer_ratio.rst.
+
+The words bench
+---------------
+
+The signal pattern puts level 0 and level 3 only beside levels 1 and 2, in column T.
+The ``words`` bench reads that pattern and then a lone level 0 beside two level 3s and a lone level 3 beside two level 0s in every column, section and row (design notes, "Signal pattern that never read the worst words").
+
+============ ================================ ====================================== ======================
+Corner       Schematic, no mismatch (mV)      Schematic, five samples, worst (mV)    Extracted, no mismatch
+============ ================================ ====================================== ======================
+tt           68.3 (signal pattern's 84.4)     66.4                                   15.1 mV
+ss_cold      51.7 (69.4)                      47.1                                   101 of 120 cells right,
+                                                                                     worst margin -55.8 mV
+ff_hot       65.8 (77.6)                      63.3                                   9.1 mV
+fs_cold      49.2 (49.2)                      41.7                                   30.8 mV
+sf_hot       57.7 (66.3)                      56.0                                   7.1 mV
+============ ================================ ====================================== ======================
+
+The schematic runs are ``make words`` (``signoff sim signoff/extra/words.toml words``) and, without mismatch, the same with ``--samples 0``; the extracted runs are ``make extracted``, the drawing of commit 87bdddd, whose GDS the present scripts repeat.
+In parentheses is the worst margin of the bench's first eight cycles, the signal pattern itself.
+Without mismatch the worst margin on the schematic is in a lone word at every corner but fs_cold, where the signal pattern's level 3 against section R's reference stays the least, and with mismatch the row is met at every corner.
+On the extracted section the worst margins are all lone words': at tt, ff_hot and sf_hot a level 0 beside two level 3s against section L's reference (15.1 to 18.0 mV for the eight least at tt), and at ss_cold the level 3s of the words that hold a lone level 0, on true and complement rows, which section R's amplifier reads as level 2.
+The signal pattern's own cycles give 47.4, 29.2, 42.1, 31.9 and 31.4 mV at tt, ss_cold, ff_hot, fs_cold and sf_hot in the same runs, close to the 47.8, 30.8 and 31.8 mV that the signal bench gave at tt, ss_cold and fs_cold on that drawing.

@@ -115,10 +115,15 @@ line's kick, is 0.221 at ff_hot, 0.245 at tt and 0.272 at ss_cold against the pl
 stays pending: the drawn sub-bitline is about 30 fF against the plan's 20 fF
 (doc/attempts/transfer_ratio.rst), and the amplifier and precharge pair couple their two inputs
 by 1.81 fF. With the section extracted in place of its schematic (single runs of `signoff sim`
-without mismatch, on the drawing of commit 87bdddd), the function pattern reads 65 of 72 at ss_cold and 70 at fs_cold, the signal
-row gives 47.8 mV at tt (83.3 mV on the schematic), 30.8 mV at ss_cold and 31.8 mV at fs_cold, and
-access is 24.0 ns at ss_cold. signoff/mldram.toml keeps the schematic until the drawn section
-meets its budget (doc/attempts/signal.rst).
+without mismatch, on the drawing of commit 87bdddd, whose GDS the present scripts repeat), the
+function pattern reads 65 of 72 at ss_cold and 70 at fs_cold, and access is 24.0 ns at ss_cold.
+The words bench, the signal pattern followed by every level 0 beside two level 3s and every level 3
+beside two level 0s, gives a worst-level signal of 15.1 mV at tt, 9.1 mV at ff_hot, 30.8 mV at
+fs_cold and 7.1 mV at sf_hot, and at ss_cold reads 101 of its 120 cells right (`make extracted`),
+so the drawn section misses the signal row at every corner. On the schematic the same bench meets
+the row at every corner over five samples, at 41.7 mV at worst (fs_cold, `make words`).
+signoff/mldram.toml keeps the schematic until the drawn section meets its budget
+(doc/attempts/signal.rst).
 
 Project rows hold the word line driver at its weakest case (fs, VDD 1.62 V, VPP 3.6 V, -40 C
 and 85 C: rise 0.74 ns, fall 1.25 ns against 2 ns, full VPP, no static current) and the switch
@@ -167,10 +172,12 @@ device sweep and `make crossed` the crossed corners, both outside CI.
 | model | compiles the model's signal-pattern bench into build/model |
 | layout | runs the layout scripts in Magic and writes each block's GDS into build/layout/BLOCK/ |
 | function, signal, trim, access, droop, energy, wordline_driver | one bench at CORNER (default tt) |
-| tests | tests of tools/trim.tcl, model/bench.tcl, model/characterise.tcl and tools/cpu_time.py, and the sequencer testbench in Icarus |
+| tests | tests of tools/trim.tcl, tools/signal_measures.tcl, model/bench.tcl, model/characterise.tcl and tools/cpu_time.py, and the sequencer testbench in Icarus |
 | signoff | `signoff run signoff/mldram.toml` |
 | sweeps | access device length against droop and clip |
 | crossed | each block's shortest bench at the crossed corners, into doc/crossed_corners.txt |
+| words | the words bench (the signal pattern with every level 0 beside two level 3s and every level 3 beside two level 0s) at every corner over its rows' samples, into build/words |
+| extracted | the words bench on the drawn section, extracted, at every corner without mismatch (EXTRACTED_RUNS), into build/extracted |
 | maps | the model bench at every corner into build/maps, and its maps plotted into doc/plots (needs matplotlib) |
 | flow | the sequencer through the stock OpenROAD flow and its timing (flow/run.sh) |
 | ci | `bash .ci/run` |

@@ -490,7 +490,7 @@ level 3 beside level 0s, so the extracted rows and the section's area in this co
 for a new drawing. The storage-diffusion fault stays a listed
 miss. The trim residual is measured from rest, and after a previous decision the offset at the
 chosen codes is up to 23.4 mV (doc/attempts/offset_in_use.rst).
-The trim bench takes about 2.2 CPU-minutes a sample against the plan's 1.5.
+The trim bench took about 1.4 CPU-minutes a sample in the CI run that doc/cpu_time.rst names, and 2.2 in that of commit 1a3279f, against the plan's 1.5.
 
 Figures
 -------

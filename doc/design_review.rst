@@ -346,12 +346,12 @@ assembled from its drawn blocks yet) unless the row says otherwise.
      - CI budget: 238 CPU-minutes in the last recorded run, the trim alone 124.8 (about 5 a
        sample against 1.5); the model bench and the flow add more.
      - The model fault runs at one corner, and the flow takes about 4 CPU-minutes. A cheaper
-       probe slot halved the trim's cost but misread two corners and was put back, so the trim
-       stays at about 2.2 CPU-minutes a sample, open (design notes, "Cheaper trim probes that
-       misread two corners").
-     - doc/cpu_time.rst from the CI run of commit 1a3279f: 157.5 CPU-minutes in all on this
-       machine, of which trim 53.9, function 41.7, signal 37.6, model 13.2, flow 2.9 and the
-       model's fault 3.3.
+       probe slot halved the trim's cost but misread two corners and was put back (design
+       notes, "Cheaper trim probes that misread two corners"). The trim takes 1.4 CPU-minutes
+       a sample in the last run, 2.2 in that of commit 1a3279f.
+     - doc/cpu_time.rst from the CI run of commit 22b5f3a: 91.8 CPU-minutes in all on this
+       machine, of which trim 34.5, function 20.8, signal 19.2, model 9.5, flow 2.6 and the
+       model's fault 1.9; the run of commit 1a3279f took 157.5.
    * - 39
      - minor
      - A planted circuit fault moves the model and the transistors alike, so model_signal

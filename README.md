@@ -132,7 +132,7 @@ control drivers (edges 0.33 ns, skew 75 ps at ss_cold). The transfer ratio of a 
 current is 0.41 uA, and the trim LSB at 1.8 V and 27 C is 2.3 to 2.7 mV in section L, 3.6 to
 5.0 mV in C and 4.5 to 5.2 mV in R (tt). The trim figures are those of a converged solution
 (relative tolerance 1e-4); the runs before commit cc52f34 took them at the simulator's default
-and carried errors of up to 5.7 mV. The whole CI run took 157.5 CPU-minutes by the shell's `times` and about 24 minutes on 8 cores (doc/cpu_time.rst), within the 200 CPU-minutes that a 2-core machine needs to stay inside CI's 120 minutes. The trim's 25 runs take 53.9 of them, about 2.2 a sample against the plan's 1.5, which stays open: a cheaper probe slot misread two corners and was put back (doc/design_notes.rst). Looser solver tolerances were measured and not used, because
+and carried errors of up to 5.7 mV. The whole CI run took 91.8 CPU-minutes by the shell's `times` and about 14 minutes on 8 cores (doc/cpu_time.rst), within the 200 CPU-minutes that a 2-core machine needs to stay inside CI's 120 minutes. The trim's 25 runs take 34.5 of them, about 1.4 a sample against the plan's 1.5. The same function and signal benches took about twice as long in the CI run of commit 1a3279f (function 41.7 against 20.8 CPU-minutes), so these figures move with the machine's speed. Looser solver tolerances were measured and not used, because
 they change the function pattern's reads and the trim's offsets (doc/design_notes.rst).
 Design failures and their fixes are in doc/design_notes.rst, the review findings in
 doc/design_review.rst, the datasheet in doc/datasheet.rst, the signal and trim attempts in

@@ -150,7 +150,9 @@ SIGNOFF OPEN at best. signoff/section.toml (kind analog, corners tt, ss_cold and
 locked) judges the drawn section and its blocks: DRC in the kit's KLayout deck and Magic's
 rules, LVS with Magic and netgen, their extraction, two planted layout faults, and one row, the
 transfer ratio of a sub-bitline of the extracted section. signoff/extra/crossed.toml adds the crossed corners to the project's benches
-for `make crossed`; CI does not run it.
+for `make crossed`. signoff/extra/words.toml holds the words bench's rows for `make words`,
+and signoff/extra/extracted.toml puts the drawn section, extracted, in place of its blocks' schematics
+for `make extracted`. CI runs none of the three.
 
 ## Use
 

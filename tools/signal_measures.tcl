@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # writes the measures of the signal bench, or with the argument words of the words bench: one line a
 # read margin, a restored-level error a written cell
-# usage: tclsh tools/signal_measures.tcl [words] > benches/include/signal_measures.spice
+# usage: tclsh tools/signal_measures.tcl > benches/include/signal_measures.spice
+#        tclsh tools/signal_measures.tcl words > benches/include/words_measures.spice
 
 set step 5e-9
 set cycle_length 125e-9
@@ -101,9 +102,10 @@ foreach entry $pattern {
 
 puts ""
 puts ".meas tran worst_raw_mv param='[nested min $margins]'"
-if {$bench eq "words"} { exit }
-foreach level {0 1 2 3} {
-    set absolute {}
-    foreach name [dict get $errors $level] { lappend absolute "abs($name)" }
-    puts ".meas tran level${level}_error_mv param='[nested max $absolute]'"
+if {$bench eq ""} {
+    foreach level {0 1 2 3} {
+        set absolute {}
+        foreach name [dict get $errors $level] { lappend absolute "abs($name)" }
+        puts ".meas tran level${level}_error_mv param='[nested max $absolute]'"
+    }
 }

@@ -91,7 +91,7 @@ check "level 3 against section R: cell node" {
 # the words pattern: cycle 8 writes a lone 0 in column T of section L's row 0 beside two 3s, and
 # cycle 11 reads it, a level 0 below section L's threshold; the words bench measures margins alone
 check "words has no storage node" {regexp {xarray} $words} 0
-check "signal has restored levels" {regexp -line {^\.meas tran e8_m param=} $signal} 0
+check "words has no restored levels" {regexp -line {^\.meas tran (e\d+_|level\d_error)} $words} 0
 check "signal level 3 restored" {
     regexp -line {^\.meas tran e1_t param='\(e1_t_v-3\*vdd/3\)\*1000'$} $signal
 } 1

@@ -45,9 +45,9 @@ cwswt1b SWT1B VSS 3f
 cwiso ISO VSS 3f
 cwisob ISOB VSS 3f
 * amplifiers
-xsat AT0 AT1 SAE SAPB TRIM_T3 TRIM_T2 TRIM_T1 TRIM_T0 WE D_T DB_T Q_T QB_T VDD VSS sense_amp
-xsam AM0 AM1 SAE SAPB TRIM_M3 TRIM_M2 TRIM_M1 TRIM_M0 WE D_M DB_M Q_M QB_M VDD VSS sense_amp
-xsab AB0 AB1 SAE SAPB TRIM_B3 TRIM_B2 TRIM_B1 TRIM_B0 WE D_B DB_B Q_B QB_B VDD VSS sense_amp
+xsat AT0 AT1 SAE SAPB GEN TRIM_T3 TRIM_T2 TRIM_T1 TRIM_T0 WE D_T DB_T Q_T QB_T VDD VSS sense_amp
+xsam AM0 AM1 SAE SAPB GEN TRIM_M3 TRIM_M2 TRIM_M1 TRIM_M0 WE D_M DB_M Q_M QB_M VDD VSS sense_amp
+xsab AB0 AB1 SAE SAPB GEN TRIM_B3 TRIM_B2 TRIM_B1 TRIM_B0 WE D_B DB_B Q_B QB_B VDD VSS sense_amp
 
 * precharge and equalizers
 xpt AT0 AT1 PRE PREB EQ EQB VBLP VDD VSS precharge

@@ -223,6 +223,20 @@ proc bridge {instance layer names labelled} {
 bridge amp metal2 {VSS WE VDD SAPB SAE} {WE SAPB SAE}
 bridge precharge metal1 {VSS PRE EQ VBLP PREB EQB VDD} {PRE EQ VBLP PREB EQB}
 
+# each amplifier's GEN runs east on metal3 from its edge to the array's GEN
+# line and drops onto it there
+lassign [port_rect array GEN] gen_west - gen_east
+set gen_x [middle $gen_west $gen_east]
+foreach band {B M T} {
+    lassign [port_rect amp$band GEN] west low - high
+    set y [middle $low $high]
+    rect metal3 $west $low [expr {$gen_x + 0.19}] $high
+    rect metal2 [expr {$gen_x - 0.19}] [expr {$y - 0.19}] [expr {$gen_x + 0.19}] [expr {$y + 0.19}]
+    rect metal1 $gen_west [expr {$y - $pad / 2}] $gen_east [expr {$y + $pad / 2}]
+    rect via1 [expr {$gen_x - $via / 2}] [expr {$y - $via / 2}] [expr {$gen_x + $via / 2}] [expr {$y + $via / 2}]
+    rect via2 [expr {$gen_x - 0.14}] [expr {$y - 0.14}] [expr {$gen_x + 0.14}] [expr {$y + 0.14}]
+}
+
 # supplies from the array's north bars to the T amplifier and precharge rails.
 # The VSS bar carries no label, so it is taken level with the top of the
 # labelled VSS line and as thick as the VDD bar.

@@ -14,7 +14,7 @@ set tail_w 2.0
 set sign_w 2.0
 set enable_w 0.5
 set unit_w 0.42
-set finger_w 0.64
+set finger_w 0.84
 set n_finger_l 1.0
 set min_l 0.15
 set device_gap 0.3
@@ -120,7 +120,7 @@ device 0 xwt n $unit_w $min_l WE BLT D
 tap 0 n VSS
 
 space 1 [expr {$min_l + 0.58}]
-device 1 xqp p $unit_w $min_l BLC qm Q
+device 1 xqp p $unit_w $min_l BLC qm VDD
 dummy 1 p $latch_p_w $latch_l VDD
 device 1 xpta p $latch_p_w $latch_l BLC sp BLT
 space 1 [expr {$pair_gap - 2 * $device_gap}]
@@ -129,25 +129,37 @@ device 1 xptb p $latch_p_w $latch_l BLC sp BLT
 space 1 [expr {$pair_gap - 2 * $device_gap}]
 device 1 xpcb p $latch_p_w $latch_l BLT BLC sp
 dummy 1 p $latch_p_w $latch_l VDD
-device 1 xbp p $unit_w $min_l BLT QB bm
+device 1 xbp p $unit_w $min_l BLT VDD bm
 space 1 [expr {$min_l + 0.58}]
 
 # row 2: pmos enables, the shared one in two halves about the axis.  Gates
 # of 0.15 um get a wider finger pitch from the generator, so devices that
-# would share a diffusion are drawn apart.
+# would share a diffusion are drawn apart.  The output enables sit right
+# under their row 1 partners, which keeps Q and QB on outer trunks.
 tap 2 p VDD
+device 2 xqpe p $unit_w $min_l SAPB Q qm
+space 2 2.595
 device 2 xsip p $unit_w $min_l TRIM3 s3b VDD
-device 2 xqpe p $unit_w $min_l SAPB VDD qm
 device 2 xpea p $enable_w $min_l SAPB VDD sp
 device 2 xpeb p $enable_w $min_l SAPB sp VDD
-device 2 xbpe p $unit_w $min_l SAPB bm VDD
+space 2 2.595
+device 2 xbpe p $unit_w $min_l SAPB bm QB
 tap 2 p VDD
 
-# row 3: output grounding and the nmos half of the sign inverter
+# row 3: output grounding, the nmos half of the sign inverter and the
+# resets, T side on the left as in row 4
 tap 3 n VSS
+device 3 xrt0 n $unit_w $min_l GEN ft0 VSS
+device 3 xrt2 n $unit_w $min_l GEN ft2 VSS
+device 3 xrt1 n $unit_w $min_l GEN ft1 VSS
+device 3 xrst n $unit_w $min_l GEN st VSS
 device 3 xqg n $unit_w $min_l SAPB Q VSS
 device 3 xsin n $unit_w $min_l TRIM3 s3b VSS
 device 3 xbg n $unit_w $min_l SAPB VSS QB
+device 3 xrsc n $unit_w $min_l GEN VSS sc
+device 3 xrc1 n $unit_w $min_l GEN VSS fc1
+device 3 xrc2 n $unit_w $min_l GEN VSS fc2
+device 3 xrc0 n $unit_w $min_l GEN VSS fc0
 tap 3 n VSS
 
 # row 4: tails, sign and magnitude switches
@@ -188,6 +200,11 @@ set pairs {st sc ft0 fc0 ft1 fc1 ft2 fc2 zt zc D DB QB Q bm qm}
 set trunk_pairs {TRIM3 TRIM2 TRIM1 TRIM0 VDD SAPB}
 # the nets that leave through the edge away from the array, on their trunks
 set exits {TRIM3 TRIM2 TRIM1 TRIM0 D DB Q QB}
+# GEN leaves through the edge toward the array, on a trunk this far to the T
+# side of the axis.  The section runs it straight on to the array's GEN line,
+# and this offset keeps that wire clear of the node trunks and lands it
+# between the array's ISO and GEN switch straps.
+set gen_offset 5.55
 
 # x placement about a common axis
 
@@ -273,6 +290,7 @@ proc channel_index {channel} {
 proc channel_range {net} {
     set indices [lmap channel $::channels($net) {channel_index $channel}]
     if {$net in $::exits} {lappend indices [expr {2 * $::row_count}]}
+    if {$net eq "GEN"} {lappend indices -1}
     return [list [tcl::mathfunc::min {*}$indices] [tcl::mathfunc::max {*}$indices]]
 }
 
@@ -289,12 +307,22 @@ proc take_trunk {net x} {
     lappend ::taken $x {*}[channel_range $net]
 }
 
-# the shared pmos source and the enable sit on the axis, paired nets get mirrored trunks,
-# and the other nets the free column nearest their pins
+proc pair_free {net mirror offset} {
+    foreach x [list [on_grid [expr {$::axis - $offset}]] [on_grid [expr {$::axis + $offset}]]] {
+        if {![trunk_free $x $net] || ![trunk_free $x $mirror]} {return 0}
+    }
+    return 1
+}
+
+# the shared pmos source and the enable sit on the axis and GEN at its exit, and every
+# other net takes the free column nearest its pins, a pair taking mirrored ones
 set taken {}
 foreach net {sp SAE} {
     if {[info exists desired($net)] && [trunk_free [on_grid $axis] $net]} {take_trunk $net [on_grid $axis]}
 }
+set desired(GEN) [on_grid [expr {$axis - $gen_offset}]]
+if {![trunk_free $desired(GEN) GEN]} {error "no room for the trunk of GEN"}
+take_trunk GEN $desired(GEN)
 set pair_list {}
 foreach {net mirror} $pairs {
     if {[info exists desired($net)] != [info exists desired($mirror)]} {error "only one of $net and $mirror has a trunk"}
@@ -308,12 +336,17 @@ foreach {net mirror} $trunk_pairs {
 }
 foreach item $pair_list {
     lassign $item net mirror offset
-    set offset [expr {max($offset, $column_pitch / 2.0)}]
-    while {![trunk_free [on_grid [expr {$axis - $offset}]] $net] || ![trunk_free [on_grid [expr {$axis + $offset}]] $net]
-            || ![trunk_free [on_grid [expr {$axis - $offset}]] $mirror] || ![trunk_free [on_grid [expr {$axis + $offset}]] $mirror]} {
-        set offset [expr {$offset + 0.05}]
-        if {$offset > $axis} {error "no room for the trunks of $net and $mirror"}
+    set wanted [expr {max($offset, $column_pitch / 2.0)}]
+    set found 0
+    for {set step 0} {$step * 0.05 < $axis && !$found} {incr step} {
+        foreach offset [list [expr {$wanted + $step * 0.05}] [expr {$wanted - $step * 0.05}]] {
+            if {$offset >= $column_pitch / 2.0 - 1e-6 && [pair_free $net $mirror $offset]} {
+                set found 1
+                break
+            }
+        }
     }
+    if {!$found} {error "no room for the trunks of $net and $mirror"}
     set side [expr {$desired($net) <= $axis ? -1 : 1}]
     take_trunk $net [on_grid [expr {$axis + $side * $offset}]]
     take_trunk $mirror [on_grid [expr {$axis - $side * $offset}]]
@@ -629,6 +662,7 @@ foreach net [array names trunk] {
         via2 $x $ty
     }
     if {$net in $exits} {lappend ys [expr {$height - 0.17}]}
+    if {$net eq "GEN"} {lappend ys 0.17}
     rect m3 [expr {$x - 0.17}] [expr {[tcl::mathfunc::min {*}$ys] - 0.17}] [expr {$x + 0.17}] [expr {[tcl::mathfunc::max {*}$ys] + 0.17}]
 }
 
@@ -641,9 +675,11 @@ proc edge_label {net layer x1 y1 x2 y2} {
 }
 
 set port_index 0
-foreach net {BLT BLC SAE SAPB TRIM3 TRIM2 TRIM1 TRIM0 WE D DB Q QB VDD VSS} {
+foreach net {BLT BLC SAE SAPB GEN TRIM3 TRIM2 TRIM1 TRIM0 WE D DB Q QB VDD VSS} {
     if {$net in $latch_nets} {
         edge_label $net metal1 [expr {$entry($net) - 0.115}] 0 [expr {$entry($net) + 0.115}] 0.3
+    } elseif {$net eq "GEN"} {
+        edge_label $net metal3 [expr {$trunk($net) - 0.17}] 0 [expr {$trunk($net) + 0.17}] 0.3
     } elseif {[dict exists $across $net]} {
         set ty [track_y [dict get $across $net] $net]
         edge_label $net metal2 0 [expr {$ty - 0.15}] 0.3 [expr {$ty + 0.15}]

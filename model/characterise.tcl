@@ -439,7 +439,7 @@ proc characterise::amplifiers_text {} {
         append text "xlsae_$index sae_$index sapb_$index VDD VSS row_load_ctl\n"
         foreach level {l c r} {
             set name ${level}_$index
-            append text "xamp_$name t_$name c_$name sae_$index sapb_$index TRIM3 TRIM2 TRIM1 TRIM0 OFF OFF OFF q_$name qb_$name VDD VSS sense_amp\n"
+            append text "xamp_$name t_$name c_$name sae_$index sapb_$index GEN TRIM3 TRIM2 TRIM1 TRIM0 OFF OFF OFF q_$name qb_$name VDD VSS sense_amp\n"
             append text "xpre_$name t_$name c_$name PRE PREB EQ EQB level_$level VDD VSS precharge\n"
             append text "vamp_$name amp_$name 0 0\n"
             append text "bstepp_$name stepp_$name 0 v=v(amp_$name)*v(step_wave)\n"
@@ -517,12 +517,12 @@ proc characterise::probe {supply amplitudes} {
     # Q is read 8 ns after SAE as in the trim cycle, because at ss_cold section L's latch can take
     # 4 ns and a decision read earlier moves its offset. The tolerances are the defaults: at reltol=1e-4
     # and a 0.2 ns step the untrimmed offsets at ss moved by one bisection step at most.
-    lappend commands "destroy all" "save [join $saves { }]" "tran 0.5n 10.1n"
+    lappend commands "destroy all" "save [join $saves { }]" "tran 0.5n 48.1n"
     set wanted {msense}
     lappend commands "meas tran msense find v(sense) at=0.4n"
     foreach name $names {
-        lappend commands "meas tran mq_$name find v(q_$name) at=10n" \
-            "meas tran mt_$name find v(t_$name) at=1.95n" "meas tran mc_$name find v(c_$name) at=1.95n"
+        lappend commands "meas tran mq_$name find v(q_$name) at=48n" \
+            "meas tran mt_$name find v(t_$name) at=39.95n" "meas tran mc_$name find v(c_$name) at=39.95n"
         lappend wanted mq_$name mt_$name mc_$name
     }
     set values [parse_output [send [join $commands \n]] $wanted]

@@ -21,7 +21,7 @@ module sequencer (
 );
 
   localparam logic [1:0] READ = 2'd0, WRITE = 2'd1, TRIM = 2'd2;
-  localparam logic [4:0] ACCESS_LAST = 5'd24, TRIM_LAST = 5'd15;
+  localparam logic [4:0] ACCESS_LAST = 5'd24, TRIM_LAST = 5'd17;
   localparam logic [4:0] ACCESS_SAMPLE = 5'd15;
 
   // cycle state
@@ -98,17 +98,18 @@ module sequencer (
       pre = 1'b1;
       eq  = 1'b1;
     end else if (next_mode == TRIM) begin
-      gen       = k == 5'd1;
-      all_rows  = during(k, 1, 3);
-      ref_line  = during(k, 3, 10);
-      ref_other = during(k, 3, 10);
-      swt_line  = during(k, 5, 6);
-      swt_other = during(k, 5, 6);
-      iso       = during(k, 5, 10) || k == 5'd15;
-      pre       = k == 5'd5 || k == 5'd15;
-      eq        = during(k, 5, 9) || k == 5'd15;
-      trim_rows = during(k, 8, 12);
-      sae       = during(k, 12, 13);
+      // GEN, PRE, EQ, ISO and SAE on a read's steps, so that a code found here holds in a read
+      gen       = during(k, 1, 2);
+      all_rows  = during(k, 1, 5);
+      ref_line  = during(k, 4, 12);
+      ref_other = during(k, 4, 12);
+      swt_line  = during(k, 7, 8);
+      swt_other = during(k, 7, 8);
+      iso       = during(k, 7, 12) || k == 5'd17;
+      pre       = during(k, 7, 8) || k == 5'd17;
+      eq        = during(k, 7, 8) || k == 5'd17;
+      trim_rows = during(k, 10, 14);
+      sae       = during(k, 14, 15);
     end else begin
       // ref_line and swt_line stay with the addressed row's side; the other pair opens
       // while PRE still holds the lines, so that precharge takes its switches' channel charge

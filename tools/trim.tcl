@@ -9,9 +9,9 @@ namespace eval trim {
     # the trim cycle's steps, as in benches/include/trim_cycle.spice
     variable step_ns 5.0
     variable start_ns 5.0
-    variable isolate_step 11
-    variable sense_step 12
-    variable read_step 13
+    variable isolate_step 13
+    variable sense_step 14
+    variable read_step 15
 
     # bench-only input step: applied after isolate, read just before SAE
     variable step_at_ns 1.5
@@ -27,7 +27,7 @@ namespace eval trim {
 
     # in use: the measured cycle follows a lead trim cycle of lead_ns whose amplifiers all decide on
     # a step of lead_amplitude volts (about 50 mV at the inputs), high or low by its sign
-    variable lead_ns 80.0
+    variable lead_ns 90.0
     variable lead_amplitude 0.3
     variable amplifier_nodes {st sc sp ft0 ft1 ft2 fc0 fc1 fc2 zt zc qm bm}
     # the latches' decisions move with the time step's tolerance: at the simulator's default of 1e-3

@@ -82,7 +82,7 @@ module sequencer_cosim #(
     int length, x;
     logic [1:0] got;
     string name;
-    length = m == TRIM ? 16 : 25;
+    length = m == TRIM ? 18 : 25;
     name = m == TRIM ? "trim" : m == WRITE ? "write" : "read";
     start <= 1'b1;
     mode <= m;

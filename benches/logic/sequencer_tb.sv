@@ -22,16 +22,16 @@ module sequencer_tb;
   string WE_WAVE     = "0000000000000000110000000";
 
   // trim cycle
-  //                                    0123456789012345
-  string TRIM_GEN_WAVE    = "0100000000000000";
-  string TRIM_GW_WAVE     = "0111000000000000";
-  string TRIM_RW_WAVE     = "0111000011111000";
-  string TRIM_REF_WAVE    = "0001111111100000";
-  string TRIM_SWT_WAVE    = "0000011000000000";
-  string TRIM_ISO_WAVE    = "0000011111100001";
-  string TRIM_PRE_WAVE    = "0000010000000001";
-  string TRIM_EQ_WAVE     = "0000011111000001";
-  string TRIM_SAE_WAVE    = "0000000000001100";
+  //                                    012345678901234567
+  string TRIM_GEN_WAVE    = "011000000000000000";
+  string TRIM_GW_WAVE     = "011111000000000000";
+  string TRIM_RW_WAVE     = "011111000011111000";
+  string TRIM_REF_WAVE    = "000011111111100000";
+  string TRIM_SWT_WAVE    = "000000011000000000";
+  string TRIM_ISO_WAVE    = "000000011111100001";
+  string TRIM_PRE_WAVE    = "000000011000000001";
+  string TRIM_EQ_WAVE     = "000000011000000001";
+  string TRIM_SAE_WAVE    = "000000000000001100";
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -215,7 +215,7 @@ module sequencer_tb;
                        input logic [5:0] word, input bit busy_start = 0);
     int length, table_errors, earlier_overlaps;
     string name;
-    length = m == TRIM ? 16 : 25;
+    length = m == TRIM ? 18 : 25;
     name = $sformatf("%s section %0d row %0d", m == TRIM ? "trim" : m == WRITE ? "write" : "read",
                      s_addr, r_addr);
     start <= 1'b1;

@@ -16,9 +16,9 @@ rtrim trim VSS 1k
 roff OFF VSS 100
 
 * one amplifier a section, BLT 20 mV above BLC around VBLP + 0.3 (Vref - VBLP), each input on 30 fF
-xamp_l tl cl SAE SAPB trim trim trim trim OFF OFF OFF ql qbl VDD VSS sense_amp
-xamp_c tc cc SAE SAPB trim trim trim trim OFF OFF OFF qc qbc VDD VSS sense_amp
-xamp_r tr cr SAE SAPB trim trim trim trim OFF OFF OFF qr qbr VDD VSS sense_amp
+xamp_l tl cl SAE SAPB OFF trim trim trim trim OFF OFF OFF ql qbl VDD VSS sense_amp
+xamp_c tc cc SAE SAPB OFF trim trim trim trim OFF OFF OFF qc qbc VDD VSS sense_amp
+xamp_r tr cr SAE SAPB OFF trim trim trim trim OFF OFF OFF qr qbr VDD VSS sense_amp
 ctl tl VSS 30f
 ccl cl VSS 30f
 ctc tc VSS 30f

@@ -22,10 +22,15 @@ blevel_r level_r_src 0 v=0.6*v(vdd_src)
 rlevel_r level_r_src level_r 20
 clevel_r level_r 0 10p
 
-* PRE and EQ off at 0.5 ns, the input step at 1 ns and SAE at 2 ns, as waves of one volt scaled to the supply
-vpre_wave pre_wave 0 pwl(0 1 0.5n 1 0.7n 0)
-vstep_wave step_wave 0 pwl(0 0 1n 0 1.2n 1)
-vsae_wave sae_wave 0 pwl(0 0 2n 0 2.2n 1)
+* GEN resets the amplifiers until 3 ns, then PRE and EQ hold the inputs at the level for 35 ns, as from
+* PRE to SAE in a read; PRE and EQ off at 38.5 ns, the input step at 39 ns and SAE at 40 ns, as waves of
+* one volt scaled to the supply
+vgen_wave gen_wave 0 pwl(0 1 3n 1 3.2n 0)
+vpre_wave pre_wave 0 pwl(0 1 38.5n 1 38.7n 0)
+vstep_wave step_wave 0 pwl(0 0 39n 0 39.2n 1)
+vsae_wave sae_wave 0 pwl(0 0 40n 0 40.2n 1)
+bgen gen_src 0 v=v(gen_wave)*v(vdd_src)
+rgen gen_src GEN 100
 bpre pre_src 0 v=v(pre_wave)*v(vdd_src)
 rpre pre_src pre_in 100
 xdpre pre_in PRE PREB VDD VSS control_driver m=2

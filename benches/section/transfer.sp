@@ -10,7 +10,9 @@ vblp vblp_src 0 {vdd/2}
 rvblp vblp_src VBLP 20
 vss VSS 0 0
 
-* controls: GEN sets every line to VBLP, then ISO joins the amplifier inputs and WL0 opens the cell
+* controls: GEN sets every line to VBLP and resets the amplifiers, PRE holds the lines while the
+* amplifiers' tails rise as they do from PRE to Signal in a read, and WL0 then opens the cell; ISO
+* joins the amplifier inputs throughout
 vgen gen_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 rgen gen_src GEN 100
 vgenb genb_src 0 pwl(0 0 20n 0 20.1n {vdd})
@@ -19,12 +21,14 @@ viso iso_src 0 pwl(0 {vdd})
 riso iso_src ISO 100
 visob isob_src 0 0
 risob isob_src ISOB 100
-vwl wl_src 0 pwl(0 0 25n 0 25.5n {vpp})
+vpre pre_src 0 pwl(0 0 25n 0 25.1n {vdd} 60n {vdd} 60.1n 0)
+rpre pre_src PRE 100
+vpreb preb_src 0 pwl(0 {vdd} 25n {vdd} 25.1n 0 60n 0 60.1n {vdd})
+rpreb preb_src PREB 100
+vwl wl_src 0 pwl(0 0 65n 0 65.5n {vpp})
 rwl wl_src WL0 100
 
 * off controls and idle inputs; the rows and switches that stay off are tied inside each copy
-roff11 PRE VSS 100
-ron4 PREB VDD 100
 roff12 EQ VSS 100
 ron5 EQB VDD 100
 roff13 SAE VSS 100
@@ -70,13 +74,13 @@ iprobe 0 sn_cap pwl(0 0 1n 0 1.1n 1u 11n 1u 11.1n 0)
 xcap_store sn_cap VSS sky130_fd_pr__cap_mim_m3_1 w=3.7 l=3.7
 
 .option num_threads=1
-.tran 0.1n 45n
-.meas tran cell_before find v(xshare.xsection.xarray_st0t) at=24.9n
-.meas tran line_before find v(xshare.xsection.at0) at=24.9n
-.meas tran line_after find v(xshare.xsection.at0) at=44.9n
-.meas tran kick_cell_before find v(xkick.xsection.xarray_st0t) at=24.9n
-.meas tran kick_before find v(xkick.xsection.at0) at=24.9n
-.meas tran kick_after find v(xkick.xsection.at0) at=44.9n
+.tran 0.1n 85n
+.meas tran cell_before find v(xshare.xsection.xarray_st0t) at=64.9n
+.meas tran line_before find v(xshare.xsection.at0) at=64.9n
+.meas tran line_after find v(xshare.xsection.at0) at=84.9n
+.meas tran kick_cell_before find v(xkick.xsection.xarray_st0t) at=64.9n
+.meas tran kick_before find v(xkick.xsection.at0) at=64.9n
+.meas tran kick_after find v(xkick.xsection.at0) at=84.9n
 .meas tran kick_mv param='(kick_after-kick_before)*1000'
 .meas tran one_line_ratio param='((line_after-line_before)-(kick_after-kick_before))/((cell_before-line_before)-(kick_cell_before-kick_before))'
 .meas tran vc_step find v(sn_cap) at=20n

@@ -209,10 +209,10 @@ check_error "parse error line" {trim::parse_results {{Error: no such vector as v
 check_error "parse failed measure" {trim::parse_results {{ meas tran q_l_t find v(q_l_t) at=74.1n failed!} {@r q_l_t 1.79}} {q_l_t}} "ngspice*"
 
 # probe slots: restore point 0.1 ns before the step, difference 0.05 ns before SAE, Q 0.5 ns before SAE falls
-check "slot 0 times" {trim::slot_times 0} {61.4 64.95 74.5}
-check "slot 2 times" {trim::slot_times 2} {61.4 97.95 107.5}
-check "slot 0 times after a lead cycle" {trim::slot_times 0 1} {141.4 144.95 154.5}
-check "slot 2 times after a lead cycle" {trim::slot_times 2 -1} {141.4 177.95 187.5}
+check "slot 0 times" {trim::slot_times 0} {71.4 74.95 84.5}
+check "slot 2 times" {trim::slot_times 2} {71.4 107.95 117.5}
+check "slot 0 times after a lead cycle" {trim::slot_times 0 1} {161.4 164.95 174.5}
+check "slot 2 times after a lead cycle" {trim::slot_times 2 -1} {161.4 197.95 207.5}
 check_error "lead decision outside" {trim::cycle 1.8 27 3.3 {} {} 2} "lead decision 2*"
 check_error "lead on a deck without a lead cycle" {set trim::session_lead 0; trim::cycle 1.8 27 3.3 {} {} 1} "*have no lead cycle"
 check_error "no lead on a deck with a lead cycle" {set trim::session_lead 1; trim::cycle 1.8 27 3.3 {} {} 0} "*have a lead cycle"

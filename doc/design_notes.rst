@@ -329,7 +329,7 @@ Trim range of section L on converged figures
 --------------------------------------------
 
 Once the trim deck ran at a tolerance where its decisions converge, tt sample 5's L_B measured 17.65 mV untrimmed and kept 6.92 mV at the end of its range, so the residual row, met in every earlier run at 1e-3, was missed (CI run of commit f166f50, ``trim`` bench, tt, schematic).
-The fingers are now 0.64/1.0 um, which widen every step by about half: 2.3 to 2.7 mV in L and 4.5 to 5.3 mV in R, and a worst residual of 2.79 mV over the five tt samples (doc/attempts/trim.rst, attempt 5).
+The fingers became 0.64/1.0 um (0.84/1.0 um since the resets on GEN, below), which widened every step by about half: 2.3 to 2.7 mV in L and 4.5 to 5.3 mV in R, and a worst residual of 2.79 mV over the five tt samples (doc/attempts/trim.rst, attempt 5).
 The amplifier grew from 34.16 to 34.6 um and the section to 70.0 by 47.9 um; DRC and LVS pass, and the energy row reads 4.97 pJ at tt and access 22.0 ns at ss_cold (single runs, schematic).
 
 Signal row met by other draws
@@ -429,7 +429,26 @@ SAE's fall kicks it to about -0.3 V, where it stays, and when SAE rises again th
 The tails and the PMOS source also recover slowly from SAE's fall, so they sit at other levels after a firing than at rest, and the output stages' inner nodes keep the last decision.
 
 An amplifier equalized at VBLP on EQ, with every finger node reset, met the row (1.9 to 3.1 mV in use), but it lost the pre-sense gain that the floating tails give and missed the signal row at ss_cold and fs_cold (28.0 and 36.8 mV).
-No change that kept both rows was found, so the amplifier is unchanged and the row stays pending (doc/attempts/offset_in_use.rst).
+
+Fix: eight minimum NMOS on GEN pull the tails and every finger node to VSS in steps 1 and 2 of each cycle, and the output stages' latch-gated PMOS sits on VDD.
+Every firing then starts from one state, whatever the last decision or the time since it, and the tails still rise through the pair from PRE to SAE, so the pair conducts before SAE as the floating tails did.
+At the codes found from rest the offset after a decision is 2.2 to 2.8 mV, its dependence on the last decision at most 0.5 mV (``trim`` bench, tt, five samples, schematic), and the signal row holds at every corner.
+The reset state leaves the pair warmer at SAE than the old rest state, which cut section R's trim step from 4.5 to 5.3 mV to 3.4 to 4.0 mV and left one amplifier with a 31.2 mV untrimmed offset at 4.1 mV with code -7, so the tail fingers were widened from 0.64 to 0.84 um.
+The attempts are in doc/attempts/offset_in_use.rst.
+
+Trim codes that moved in a read's timing
+----------------------------------------
+
+With the amplifiers reset on GEN, their offset depends on when GEN, PRE, EQ, ISO and SAE change, because the tails rise from PRE to SAE and the inputs float once EQ opens.
+The trim cycle dropped EQ two steps before SAE and ran GEN one step, where a read drops EQ five steps before SAE and runs GEN two, and the codes found in the trim cycle were up to 2.5 mV off in a read's timing (``trim`` bench with the measured cycle in a read's timing, tt, five samples, schematic).
+The trim cycle now changes those five controls on a read's steps (18 steps), and the codes found from rest hold in use within 0.5 mV.
+
+Transfer bench with the amplifiers reset
+----------------------------------------
+
+The section's transfer bench lowered GEN 5 ns before the cell opened, with the lines floating.
+With the amplifiers reset on GEN, their tails then rose through the pair while the cell shared, took charge from the lines and gave 0.223 at tt against 0.243 with the resets deleted (``transfer`` bench, tt, extracted).
+The bench now holds the lines with PRE for 35 ns after GEN, as a read does, before the word line rises, and gives 0.243 at tt.
 
 Signal pattern that never read the worst words
 ----------------------------------------------

@@ -264,7 +264,7 @@ assembled from its drawn blocks yet) unless the row says otherwise.
        fingers' load: at ss_cold every searched pair of candidates lies within one step of zero.
        The faster edge shortened L's trim step, which 0.42/1.0 um fingers restored (2.0 to
        2.2 mV in L, worst residual 2.72 mV at tt in two samples, at the simulator's default
-       tolerance); the fingers are now 0.64/1.0 um (row 33).
+       tolerance); the fingers were then widened to 0.64/1.0 um (row 33).
      - ``trim`` bench at ss_cold and tt, samples 1 and 2, single trim cycles of the same deck, and the finger lengths 0.6, 1.0 and 1.2 um on scratch copies (design notes, "Amplifiers that shift each other's trim through SAE" and "Trim step that fell with a faster SAE edge").
    * - 30
      - minor
@@ -369,8 +369,7 @@ assembled from its drawn blocks yet) unless the row says otherwise.
        read_without_restore gives 96 wrong reads.
    * - 41
      - serious
-     - Codes set from rest barely move the offset after a previous decision (13.9 to 23.4 mV in
-       use at tt).
-     - Row offset_in_use, pending: an amplifier equalized at VBLP met it but missed the signal row
-       at ss_cold and fs_cold.
-     - doc/attempts/offset_in_use.rst.
+     - Codes set from rest barely moved the offset after a previous decision (23.4 mV in use
+       at tt).
+     - Resets on GEN, 0.84 um fingers and a trim cycle on a read's steps: 2.8 mV in use.
+     - ``trim`` bench, tt, five samples; doc/attempts/offset_in_use.rst.

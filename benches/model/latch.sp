@@ -15,7 +15,8 @@ xlsae SAE SAPB VDD VSS row_load_ctl
 rtrim trim VSS 1k
 roff OFF VSS 100
 
-* one amplifier a section, BLT 20 mV above BLC around VBLP + 0.3 (Vref - VBLP), each input on 30 fF
+* one amplifier a section, BLT 20 mV above BLC around VBLP + 0.3 (Vref - VBLP), each input on 30 fF,
+* GEN held off so that the tails start from their operating point
 xamp_l tl cl SAE SAPB OFF trim trim trim trim OFF OFF OFF ql qbl VDD VSS sense_amp
 xamp_c tc cc SAE SAPB OFF trim trim trim trim OFF OFF OFF qc qbc VDD VSS sense_amp
 xamp_r tr cr SAE SAPB OFF trim trim trim trim OFF OFF OFF qr qbr VDD VSS sense_amp
@@ -39,13 +40,17 @@ let high = 0.9*supply
 let low = 0.1*supply
 meas tran enable when v(SAE)=$&half rise=1
 * the enable pulls both outputs up at first; the loser falls back once its input rises, so the latch
-* has resolved when the winner last crosses 90% and the loser last crosses 10% of the supply
+* has resolved when the winner last crosses 90% and the loser last crosses 10% of the supply. A loser
+* held above 10% until the enable counts as falling there, because a fast latch keeps it below 10%
+let qbl_held = v(qbl) + supply*(time lt enable)
+let qbc_held = v(qbc) + supply*(time lt enable)
+let qbr_held = v(qbr) + supply*(time lt enable)
 meas tran q_l when v(ql)=$&high rise=last
 meas tran q_c when v(qc)=$&high rise=last
 meas tran q_r when v(qr)=$&high rise=last
-meas tran qb_l when v(qbl)=$&low fall=last
-meas tran qb_c when v(qbc)=$&low fall=last
-meas tran qb_r when v(qbr)=$&low fall=last
+meas tran qb_l when qbl_held=$&low fall=last
+meas tran qb_c when qbc_held=$&low fall=last
+meas tran qb_r when qbr_held=$&low fall=last
 meas tran q_l_end find v(ql) at=12n
 meas tran q_c_end find v(qc) at=12n
 meas tran q_r_end find v(qr) at=12n

@@ -1,8 +1,9 @@
 Trimmed offset in use
 =====================
 
-At the codes found from rest, the offset after a trim cycle that decided high or low is 13.9 to 23.4 mV over the five tt samples, against 2.1 to 2.4 mV from rest (``trim`` bench with its lead cycle, tt, five samples, schematic), so the ``offset_in_use`` row is missed.
+Before the amplifiers were reset on GEN, the offset at the codes found from rest was 13.9 to 23.4 mV after a trim cycle that decided high or low, against 2.1 to 2.4 mV from rest (``trim`` bench with its lead cycle, tt, five samples, schematic), so the ``offset_in_use`` row was missed.
 The cause is in the design notes ("Trim step lost after a previous decision").
+Attempt 4 met the row.
 Every change below was made on a scratch copy of the amplifier, and each change of instances draws other mismatch, so the samples are not the same amplifiers from one change to the next.
 
 Attempt 1: resets and output stages
@@ -66,5 +67,34 @@ tails joined to each other on EQ, otherwise as the line       38.7 to 50.3 mV at
 above                                                         ended in an ngspice failure
 ============================================================= ==================================================
 
-The design keeps the amplifier as it was before attempt 2, and ``offset_in_use`` stays pending.
-An amplifier that holds its trim in use must start every firing from one state, and the signal row then needs its margin from the charge sharing itself: level 3's restored level (75 mV short of VDD at ss_cold) and section R's reference, which settled 30 to 58 mV above VBLP plus the bench's transfer ratio times 5/6 VDD less VBLP (``signal`` bench, ss_cold, five samples, schematic, first change of attempt 3).
+Attempts 2 and 3 left the amplifier as it was before attempt 2.
+An amplifier that holds its trim in use must start every firing from one state, and the signal row then needs its margin from the charge sharing itself or from a pre-sense gain that does not depend on the last decision.
+
+Attempt 4: reset on GEN
+-----------------------
+
+The tails and every finger node are pulled to VSS by eight minimum NMOS while GEN is on (steps 1 and 2), and the output stages' latch-gated PMOS sit on VDD, as in attempt 2.
+The tails then rise through the pair from PRE to SAE, as the floating tails did in use, so the pair still conducts before SAE, but from the same state in every cycle.
+Each change below was run on the ``trim`` bench (tt, five samples, schematic) and, for the design, on the ``signal`` bench at every corner (five samples, schematic).
+
+============================================================= ==================================================
+Change                                                        Result
+============================================================= ==================================================
+resets on GEN, fingers 0.64 um wide                           offset in use 1.8 to 4.3 mV, residual from rest
+                                                              1.9 to 4.1 mV, each amplifier's offset in use
+                                                              within 0.7 mV of its residual; one amplifier in
+                                                              section R, 31.0 mV untrimmed, kept 4.1 mV at
+                                                              code -7, because R's step fell to 3.4 to 4.0 mV;
+                                                              signal 66.8 mV at ss_cold and 42.6 mV at fs_cold
+fingers 0.84 um wide                                          offset in use 2.1 to 3.0 mV, residual 2.0 to
+                                                              2.7 mV, R's step 4.2 to 5.8 mV; signal 81.3,
+                                                              67.7, 75.8, 43.3 and 65.8 mV at tt, ss_cold,
+                                                              ff_hot, fs_cold and sf_hot
+the in-use cycle in a read's timing (GEN two steps, EQ off    offset in use 1.8 to 3.2 mV, but codes up to
+five steps before SAE), the trim cycle unchanged              2.5 mV off their residuals from the trim cycle
+the trim cycle on a read's steps for GEN, PRE, EQ, ISO and    offset in use 2.2 to 2.8 mV, residual 2.3 to
+SAE                                                           3.0 mV, each code within 0.5 mV of its residual
+                                                              and the last decision moving it by 0.5 mV at most
+============================================================= ==================================================
+
+The last line is the design.

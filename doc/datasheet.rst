@@ -13,7 +13,7 @@ Features
 - 9216 bits in eight banks of 16 column groups; a bank has 48 columns and 12 data rows.
 - Two bits a cell, 30 fF MIM cell (cap_mim_m3_1) with a thick-oxide access device on a word line
   at VPP.
-- 125 ns read-restore or write cycle at 200 MHz; read access 22.0 ns at ss_cold.
+- 125 ns read-restore or write cycle at 200 MHz; read access 22.3 ns at ss_cold.
 - Three local references made in every cycle by charge sharing, so no reference voltage is
   distributed.
 - Full CMOS latch sense amplifiers with a 4-bit signed tail-finger trim each, set in production.
@@ -74,8 +74,8 @@ VSS             supply    ground
 
 A cycle is taken when ``start`` is high at a rising edge of ``clk`` and the sequencer is idle or
 in the last step of a cycle, so cycles can follow back to back. A write cycle reads the old data
-first and returns it on ``rdata``. The trim cycle takes 16 steps, and its nine comparator outputs
-are read by the trim procedure.
+first and returns it on ``rdata``. The trim cycle takes 18 steps, changes GEN, PRE, EQ, ISO and SAE
+on the same steps as a read, and its nine comparator outputs are read by the trim procedure.
 
 Operating conditions
 --------------------
@@ -177,32 +177,32 @@ simulated in this configuration (see Pending items).
      - schematic
    * - Worst-level signal before sense (signal)
      - at least 40 mV
-     - 42.1 mV
-     - fs_cold, sample 1 of 5
+     - 43.3 mV
+     - fs_cold, sample 2 of 5
      - schematic
    * - Amplifier offset after trim (offset_trimmed)
      - at most 4 mV
-     - 2.39 mV from rest; missed after a previous decision (pending)
+     - 2.98 mV
      - tt, 5 samples
      - schematic
    * - Offset after trim, after a trim cycle that decided high or low (offset_in_use)
      - at most 4 mV
-     - 23.4 mV (missed, pending)
+     - 2.78 mV
      - tt, 5 samples
      - schematic
    * - Residual offset at the corner (offset_trimmed_corners, stretch)
      - 4 mV
-     - 11.5 mV (missed)
+     - 81.3 mV (missed)
      - ss_cold, 5 samples
      - schematic
    * - Offset before trim (offset_untrimmed, reported)
      - none
-     - 9.2 to 21.9 mV
+     - 13.7 to 94.4 mV
      - all corners, 5 samples
      - schematic
    * - Read access, word line to latched code (access)
      - at most 30 ns
-     - 22.0 ns
+     - 22.3 ns
      - ss_cold
      - schematic
    * - Top-level droop in 50 us, line at 0 V (droop)
@@ -217,12 +217,12 @@ simulated in this configuration (see Pending items).
      - schematic
    * - Read-restore cycle energy (energy)
      - at most 8 pJ
-     - 4.97 pJ
+     - 5.37 pJ
      - tt
      - schematic
    * - Model against transistors, worst-level signal (model_signal)
      - at most 10 mV
-     - 6.3 mV (model 71.0, transistors 77.3 mV)
+     - 5.4 mV (model 71.6, transistors 77.0 mV)
      - ff_hot
      - model and schematic
    * - Self-checking sequencer bench around the model (logic_bench)
@@ -242,12 +242,12 @@ simulated in this configuration (see Pending items).
      - routed block
    * - Worst slack, slow library with 5% derate (flow_slack_slow)
      - at least 0 ns
-     - 0.322 ns (setup)
+     - 0.062 ns
      - ss, -40 C, 1.60 V
      - routed block
    * - Worst slack, fast library with 5% derate (flow_slack_fast)
      - at least 0 ns
-     - 0.287 ns (hold)
+     - 0.29 ns
      - ff, -40 C, 1.95 V
      - routed block
    * - Derate in both timing corners (flow_derate)
@@ -257,7 +257,7 @@ simulated in this configuration (see Pending items).
      - routed block
    * - Drawn section area (section_area, stretch)
      - none
-     - 3354.9 um2 (pending in this configuration)
+     - 3440.2 um2 (pending in this configuration)
      - ``signoff/section.toml``
      - drawn
 
@@ -285,15 +285,15 @@ Other figures
      - tt
      - schematic
    * - Worst-level signal, five samples
-     - 82.5, 56.3, 76.9, 42.1, 64.9 mV
+     - 81.3, 67.7, 75.8, 43.3, 65.8 mV
      - tt, ss_cold, ff_hot, fs_cold, sf_hot
      - schematic
    * - Worst-level signal without mismatch, model and transistors
-     - 79.9/83.3, 72.2/68.0, 71.0/77.3, 54.7/49.9, 61.1/66.3 mV
+     - 79.8/80.6, 79.7/77.9, 71.6/77.0, 57.1/52.2, 62.7/66.9 mV
      - tt, ss_cold, ff_hot, fs_cold, sf_hot
      - model, schematic
    * - Retention, worst cell of the array, line at its worst state (project row, at least 50 us)
-     - 140 us
+     - 142 us
      - ff_hot
      - model
    * - 
@@ -301,21 +301,21 @@ Other figures
      - sf_hot (reported)
      - model
    * - Retention, worst cell, array idle (lines at VBLP)
-     - 204 us at ff_hot, 65 us at sf_hot, 11.3 ms at tt
+     - 207 us at ff_hot, 65 us at sf_hot, 11.4 ms at tt
      - 
      - model
    * - Wrong reads over the array, every cell and level, with the schematic's parameters and
-       residual offsets trimmed from rest
+       trimmed residual offsets
      - 0
      - every corner
      - model
    * - Read access in the model, latch times taken with 30 fF on each input where the cycle's
-       latch, once ISO has opened, drives only its own nodes (22.0 ns on the transistors)
-     - 25.9 ns
+       latch, once ISO has opened, drives only its own nodes (22.3 ns on the transistors)
+     - 26.1 ns
      - ss_cold
      - model
    * - Trim LSB at 1.8 V and 27 C, sections L, C and R
-     - 2.3-2.7, 3.6-5.0 and 4.5-5.2 mV
+     - 2.8-3.3, 4.0-5.1 and 4.1-5.8 mV
      - tt, 5 samples
      - schematic
    * - Cell capacitance
@@ -331,16 +331,17 @@ Other figures
      - ff_hot (cap low)
      - schematic (model characterisation)
    * - Transfer ratio of a sub-bitline of the extracted section, without the word line's kick
-     - 0.221 (0.245 tt, 0.272 ss_cold)
+     - 0.219 (0.243 tt, 0.273 ss_cold)
      - ff_hot, ``signoff/section.toml``
      - extracted
    * - Worst-level signal with the extreme neighbour words, extracted section, no mismatch
-     - 15.1 mV (9.1 ff_hot, 30.8 fs_cold, 7.1 sf_hot); at ss_cold 101 of 120 cells read right
-     - tt, ``words`` bench (``make extracted``), the drawing of commit 87bdddd
+     - 9.3 mV (4.9 ff_hot, 21.9 fs_cold, 4.4 sf_hot); at ss_cold 98 of 120 cells read right
+     - tt, ``words`` bench (``make extracted``)
      - extracted
    * - Worst-level signal with the extreme neighbour words, five samples
-     - 41.7 mV (47.1 ss_cold, 56.0 sf_hot, 63.3 ff_hot, 66.4 tt)
-     - fs_cold sample 3, ``words`` bench (``make words``)
+     - -23.3 mV at ss_cold sample 2, whose reads were all right (42.3 fs_cold, 53.7 sf_hot,
+       62.8 tt; some samples and ff_hot cut off by the bench's time limit)
+     - ``words`` bench (``make words``), doc/attempts/signal.rst
      - schematic
    * - Restored level error, worst level
      - 57 mV (level 3)
@@ -392,7 +393,7 @@ of the amplifier alone at each section's level the untrimmed spread, the trim st
 27 C and each instance's shift to the corner). The bench prints every parameter with the deck
 that made it.
 
-The model's worst-level signal on the signal bench's pattern, without mismatch, is within 6.3 mV
+The model's worst-level signal on the signal bench's pattern, without mismatch, is within 5.4 mV
 of the transistors' at every corner. Single margins differ by up to about 15 mV. The references
 of the transistors carry a shift that depends on the previous cycle's data, by up to 20 mV
 between two writes, which one kick a section cannot follow, and at ss_cold the transistors'
@@ -416,8 +417,8 @@ the model's ladder has settled, because the horizontal switch's conductance dips
 Retention is shortest at sf_hot, not at ff_hot: the channel leakage of the fast NMOS is as high
 there and the references lie closer together at 1.62 V (46 us with the line held at its worst
 state, 65 us with the array idle). The project's retention row is held at ff_hot, the droop
-row's corner; sf_hot is reported. The amplifiers alone give a smaller untrimmed spread (3.5 mV in
-section L at tt, eight instances) than the trim bench measures in place (up to 21.9 mV in 45), so
+row's corner; sf_hot is reported. The amplifiers alone give a smaller untrimmed spread (11.5 mV in
+section L at tt, eight instances) than the trim bench measures in place (up to 31.2 mV in 45 at tt), so
 the level-error map is optimistic for section L wherever an offset would exceed the trim's range.
 The map's Signal ladders leave out the kicks that the column group model adds when a row opens
 (at ff_hot up to 37 mV on a level 3 data group and 33 mV on section R's reference), so its
@@ -435,28 +436,31 @@ together, measures both candidates of each search and keeps the one nearer zero,
 the residual of the chosen set again at the corner's own supply and temperature and the
 untrimmed offset.
 
-The residual at 1.8 V and 27 C is 2.1 to 2.4 mV at tt, measured from rest. After a trim cycle
-that decided high or low, the offset at the same codes is 13.9 to 23.4 mV (row offset_in_use),
-because a code then barely moves the offset (design notes). At the other corners, trimmed at 1.8 V and 27 C on their
-own process, the residual is 1.6 to 3.8 mV at sf_hot, 2.7 to 3.7 mV at fs_cold, 3.4 to
-5.6 mV at ff_hot and 8.5 to 11.5 mV at ss_cold (five samples each). A tail finger moves the offset in proportion to the NMOS pair's overdrive, which changes with supply and
-temperature, so a code that cancels an offset at 1.8 V and 27 C over- or under-corrects
-elsewhere, most at 1.62 V and -40 C, where the overdrive is least. Section L's range (seven steps
-of 2.3 to 2.7 mV at tt) covers its largest untrimmed offset of the five samples at tt, 17.6 mV,
-only at its end (sample 5, code -7, residual 2.39 mV); doc/attempts/trim.rst records the attempts
-to widen it. The script runs at a relative tolerance of
+The amplifiers' tails and finger nodes are pulled to VSS while GEN is on, so every firing starts
+from one state whatever the last decision or the time since it, and the trim cycle changes GEN,
+PRE, EQ, ISO and SAE on a read's steps, so a code found there holds in a read. The residual at
+1.8 V and 27 C is 2.3 to 3.0 mV at tt, and after a trim cycle that decided high or low the offset
+at the same codes is 2.2 to 2.8 mV (row offset_in_use), the last decision moving it by 0.5 mV at
+most. At the other corners, trimmed at 1.8 V and 27 C on their own process, the residual is 2.2
+to 3.3 mV at sf_hot, 2.8 to 5.3 mV at fs_cold, 2.9 to 6.1 mV at ff_hot and 28.9 to 81.3 mV at
+ss_cold (five samples each). A tail finger moves the offset in proportion to the NMOS pair's
+overdrive, which changes with supply and temperature, so a code that cancels an offset at 1.8 V
+and 27 C over- or under-corrects elsewhere. At ss_cold the pair already conducts when SAE rises,
+so an offset taken just before SAE there moves with that conduction (signoff/pending, design
+notes). The seven steps of section R (4.1 to 5.8 mV at tt) cover its largest untrimmed
+offset of the five samples at tt, 31.2 mV, at code -6. The script runs at a relative tolerance of
 1e-4, where its offsets agree with those at 3e-5 within 0.05 mV (design notes).
 
 Area
 ----
 
-The drawn section is 70.0 by 47.9 um (3354.9 um2, ``signoff run signoff/section.toml``): its cell
+The drawn section is 71.8 by 47.9 um (3440.2 um2, ``signoff run signoff/section.toml``): its cell
 array is 29.3 by 47.4 um (1389.5 um2 for 12 data cells, which hold 24 bits, and 6 dummy cells),
-each amplifier 15.66 by 34.6 um (541.8 um2) and each precharge pair 2.10 by 4.52 um. That is
-140 um2 a bit for the section's 24 data bits, 58 of them in the array. A bank of 16 column groups
+each amplifier 15.66 by 36.38 um (569.7 um2) and each precharge pair 2.10 by 4.52 um. That is
+143 um2 a bit for the section's 24 data bits, 58 of them in the array. A bank of 16 column groups
 has 48 sections, so the macro's estimate from the drawn sections alone, before the word line and
-control drivers and the sequencer, is 140 um2 a bit: 6.0 times the chip's 1 kbyte SRAM macro
-(479.78 by 397.5 um, 23.3 um2 a bit) and 8.0 times its 2 kbyte macro (683.1 by 416.54 um,
+control drivers and the sequencer, is 143 um2 a bit: 6.2 times the chip's 1 kbyte SRAM macro
+(479.78 by 397.5 um, 23.3 um2 a bit) and 8.2 times its 2 kbyte macro (683.1 by 416.54 um,
 17.4 um2 a bit). The sequencer, hardened once for the macro, is 108.35 by 108.35 um with
 4727 um2 of cells.
 
@@ -485,12 +489,12 @@ signoff/pending lists what is not met yet. The drawn section passes DRC and LVS,
 sub-bitline is about 30 fF with its amplifier and precharge input against the 20.4 fF budget at
 ff_hot, and the amplifier and precharge pair couple their two inputs by 1.81 fF, so this
 configuration still simulates the schematic. With the drawing extracted in place of the schematic
-the words bench's signal is 15.1 mV at tt and 30.8 mV at fs_cold, and at ss_cold it misreads
+the words bench's signal is 9.3 mV at tt and 21.9 mV at fs_cold, and at ss_cold it misreads
 level 3 beside level 0s, so the extracted rows and the section's area in this configuration wait
 for a new drawing. The storage-diffusion fault stays a listed
-miss. The trim residual is measured from rest, and after a previous decision the offset at the
-chosen codes is up to 23.4 mV (doc/attempts/offset_in_use.rst).
-The trim bench took about 1.4 CPU-minutes a sample in the CI run that doc/cpu_time.rst names, and 2.2 in that of commit 1a3279f, against the plan's 1.5.
+miss. At ss_cold the amplifiers' pair conducts before SAE, so neither the trimmed offset nor the
+signal taken just before SAE bounds the read margin there (design notes).
+The trim bench took at most about 2.1 CPU-minutes a sample in the CI run that doc/cpu_time.rst names, which shared the machine for its first half hour, against the plan's 1.5.
 
 Figures
 -------

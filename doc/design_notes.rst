@@ -450,6 +450,18 @@ The section's transfer bench lowered GEN 5 ns before the cell opened, with the l
 With the amplifiers reset on GEN, their tails then rose through the pair while the cell shared, took charge from the lines and gave 0.223 at tt against 0.243 with the resets deleted (``transfer`` bench, tt, extracted).
 The bench now holds the lines with PRE for 35 ns after GEN, as a read does, before the word line rises, and gives 0.243 at tt.
 
+Amplifier offsets at ss_cold in use
+-----------------------------------
+
+The trim bench gave residuals of 8.5 to 11.5 mV at ss_cold while the trim cycle ran on its own steps and every figure came from the amplifiers' first firing from the operating point, where the tails sit near their inputs less a threshold.
+In use the tails rise from a low level while the inputs share, so the pair already conducts when SAE rises.
+At the codes found at tt, and after a previous decision in a read's timing, the amplifier before the resets on GEN gave 34.8 to 84.3 mV at ss_cold and the present one 36.5 to 93.7 mV (``trim`` bench with its in-use measurement moved to the corner and a lead step of 166 mV, five samples, schematic, diagnostic runs not committed).
+The largest are in section R, whose inputs give the pair the most overdrive.
+These figures are input differences just before SAE, and the pair's conduction before SAE moves that difference too.
+On the ``words`` bench at ss_cold, with every code at zero, samples 2 to 5 read all 120 cells right, although sample 2's worst-level signal just before SAE was -23.3 mV on section R's amplifier B (``words`` bench, ss_cold, schematic, sample 1 cut off by the bench's time limit).
+So at ss_cold neither the offset nor the signal taken just before SAE bounds the read margin, and the words_signal row is missed there (signoff/pending).
+The tails joined on GEN in place of the resets gave 20.2 to 45.1 mV untrimmed at ss_cold but 6.7 to 10.6 mV in use at tt, and PRE and EQ on from step 4, which gives the tails 50 ns to rise in place of 35 ns, gave 36.7 to 81.8 mV (``trim`` bench, ss_cold and tt, five samples, schematic).
+
 Signal pattern that never read the worst words
 ----------------------------------------------
 

@@ -245,7 +245,7 @@ assembled from its drawn blocks yet) unless the row says otherwise.
        (doc/attempts/transfer_ratio.rst). The amplifier and the precharge pair also couple their
        two inputs by 1.81 fF, which alone costs about 9 mV of signal at tt. Proposed: REF switches
        that join lines end to end, a smaller latch input, the two inputs kept apart.
-     - ``transfer`` bench of signoff/section.toml, extracted section: 0.221 at ff_hot, 0.245 at tt, 0.272 at ss_cold against 0.29, pending; the same bench on the schematic without wire gives 16.3 fF. ``words`` bench without mismatch on the extracted section (``make extracted``, drawing of commit 87bdddd): 15.1 mV at tt, 9.1 at ff_hot, 30.8 at fs_cold, 7.1 at sf_hot, and 101 of 120 cells right at ss_cold. The 1.81 fF put on the schematic takes the signal bench at tt from 83.3 to 74.1 mV (single runs).
+     - ``transfer`` bench of signoff/section.toml, extracted section: 0.219 at ff_hot, 0.243 at tt, 0.273 at ss_cold against 0.29, pending; the same bench on the schematic without wire gives 16.3 fF. ``words`` bench without mismatch on the extracted section (``make extracted``): 9.3 mV at tt, 4.9 at ff_hot, 21.9 at fs_cold, 4.4 at sf_hot, and 98 of 120 cells right at ss_cold. The 1.81 fF put on the schematic takes the signal bench at tt from 83.3 to 74.1 mV (single runs).
    * - 28
      - serious
      - The transfer bench took the line's whole step when the word line opened the cell,
@@ -317,7 +317,7 @@ assembled from its drawn blocks yet) unless the row says otherwise.
      - Signal is a ladder of the cell and three lines joined by switches of conductance g(V),
        from five points a corner (VDD times 0.35, 0.45, 0.5, 0.55 and 0.65), interpolated in
        log g and integrated in 0.1 ns steps.
-     - ``model`` bench at every corner: model_signal 4.2 mV at ss_cold, worst 6.3 mV at
+     - ``model`` bench at every corner: model_signal 1.7 mV at ss_cold, worst 5.4 mV at
        ff_hot (CI run of the commit that doc/cpu_time.rst names). At ss_cold single margins still differ by up to about
        15 mV, because the switch's dip near 0.92 V (2.1 uS) lies between two grid points
        (design notes, "Model against the transistors").
@@ -347,11 +347,10 @@ assembled from its drawn blocks yet) unless the row says otherwise.
        sample against 1.5); the model bench and the flow add more.
      - The model fault runs at one corner, and the flow takes about 4 CPU-minutes. A cheaper
        probe slot halved the trim's cost but misread two corners and was put back (design
-       notes, "Cheaper trim probes that misread two corners"). The trim takes 1.4 CPU-minutes
-       a sample in the last run, 2.2 in that of commit 1a3279f.
-     - doc/cpu_time.rst from the CI run of commit 22b5f3a: 91.8 CPU-minutes in all on this
-       machine, of which trim 34.5, function 20.8, signal 19.2, model 9.5, flow 2.6 and the
-       model's fault 1.9; the run of commit 1a3279f took 157.5.
+       notes, "Cheaper trim probes that misread two corners"). The trim takes at most about
+       2.1 CPU-minutes a sample in the last run.
+     - doc/cpu_time.rst from the CI run of commit 0485954: 157.2 CPU-minutes in all on this
+       machine, shared with five words bench runs for its first half hour.
    * - 39
      - minor
      - A planted circuit fault moves the model and the transistors alike, so model_signal

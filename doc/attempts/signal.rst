@@ -133,3 +133,28 @@ In parentheses is the worst margin of the bench's first eight cycles, the signal
 Without mismatch the worst margin on the schematic is in a lone word at every corner but fs_cold, where the signal pattern's level 3 against section R's reference stays the least, and with mismatch the row is met at every corner.
 On the extracted section the worst margins are all lone words': at tt, ff_hot and sf_hot a level 0 beside two level 3s against section L's reference (15.1 to 18.0 mV for the eight least at tt), and at ss_cold the level 3s of the words that hold a lone level 0, on true and complement rows, which section R's amplifier reads as level 2.
 The signal pattern's own cycles give 47.4, 29.2, 42.1, 31.9 and 31.4 mV at tt, ss_cold, ff_hot, fs_cold and sf_hot in the same runs, close to the 47.8, 30.8 and 31.8 mV that the signal bench gave at tt, ss_cold and fs_cold on that drawing.
+
+Runs with the amplifiers reset on GEN
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+With the amplifiers reset on GEN (0.84 um fingers) the runs were repeated on the schematic with mismatch (``make words`` with each corner's own run, five samples) and on the extracted drawing of that change without mismatch (``make extracted``).
+The five schematic runs shared the machine with a CI run, and the bench's time limit cut off the runs marked below.
+
+============ ========================================= ==========================================
+Corner       Schematic, five samples, worst (mV)       Extracted, no mismatch
+============ ========================================= ==========================================
+tt           62.8, all 120 cells right in each         9.3 mV
+ss_cold      -23.3 (sample 2, section R's amplifier    98 of 120 cells right, worst margin
+             B), 47.6 at worst in samples 3 to 5, all  -112.9 mV
+             120 cells right in samples 2 to 5;
+             sample 1 cut off
+ff_hot       all five cut off; 120 of 120 cells right  4.9 mV
+             without mismatch
+fs_cold      42.3 in samples 1, 3, 4 and 5; sample 3   21.9 mV
+             read 118 of 120 cells right
+sf_hot       53.7 in samples 1 to 4, all 120 cells     4.4 mV
+             right
+============ ========================================= ==========================================
+
+The words bench holds every trim code at zero.
+At ss_cold sample 2 the difference just before SAE was -23.3 mV on section R's amplifier B while that read was right, because the pair conducts before SAE and moves that difference along with the latch's own threshold (design notes, "Amplifier offsets at ss_cold in use").

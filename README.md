@@ -44,7 +44,7 @@ control and word line drivers.
 | Block | File | Contents |
 |---|---|---|
 | cell_array | design/cell_array.spice | 18 cells (nfet_g5v0d10v5, 0.42/0.7 um, and a 3.7 um cap_mim_m3_1), transmission gates for GEN, REF0/1, SWT0/1 and ISO, dummy switch halves so every sub-bitline carries the same junctions |
-| sense_amp | design/sense_amp.spice | full CMOS latch with a low-Vt NMOS pair, split NMOS tails, seven trim fingers a side in weights 1, 2 and 4 chosen by the sign bit, write port and SAE-gated outputs |
+| sense_amp | design/sense_amp.spice | full CMOS latch with a low-Vt NMOS pair, split NMOS tails, seven trim fingers a side in weights 1, 2 and 4 chosen by the sign bit, tails and fingers reset to VSS on GEN, write port and SAE-gated outputs |
 | precharge | design/precharge.spice | transmission gates to VBLP on PRE and an equalizer on its own control EQ |
 | wordline_driver | design/wordline_driver.spice | cross-coupled g5v0d10v5 level shifter and output inverter on VPP |
 | control_driver | design/control_driver.spice | inverter chains making the true and complement control of a switch line |
@@ -56,8 +56,8 @@ control and word line drivers.
 | sequencer flow | flow/ | stock OpenROAD flow configuration, constraints and timing script for sky130hd at 200 MHz |
 | cell_array layout | layout/cell_array.tcl | Magic Tcl placing the kit's device generators: cells staggered in two sub-rows a band, switches packed at the sub-bitline ends |
 | precharge layout | layout/precharge.tcl | the same for one precharge and equalizer pair, its two lines mirror images |
-| sense_amp layout | layout/sense_amp.tcl | the latch pairs interdigitated with dummies at their ends, the trim fingers mirrored on the two sides, 15.66 by 34.6 um |
-| section layout | layout/section.tcl | the drawn cell array, three amplifiers and three precharge pairs, their nodes routed as mirror images about each band, every port labelled on metal, 70.0 by 47.9 um |
+| sense_amp layout | layout/sense_amp.tcl | the latch pairs interdigitated with dummies at their ends, the trim fingers and resets mirrored on the two sides, 15.66 by 36.38 um |
+| section layout | layout/section.tcl | the drawn cell array, three amplifiers and three precharge pairs, their nodes routed as mirror images about each band, every port labelled on metal, 71.8 by 47.9 um |
 
 Ports of the column group, its cycle table and the trim cycle are given in
 benches/logic/README.rst, and the design reasons in doc/. The section is drawn and passes DRC and
@@ -78,50 +78,52 @@ signoff/mldram.limits.toml.
 |---|---|---|---|---|
 | function_tt | 72 reads | 72 | function, tt | met |
 | function_corners | 72 reads | 72 at every corner | function, all five | met on the schematic, missed on the drawn section (pending) |
-| signal | at least 40 mV | 42.1 mV (ss_cold 56.3, sf_hot 64.9, ff_hot 76.9, tt 82.5) | signal, fs_cold sample 1 | met on the schematic, missed on the drawn section (pending) |
-| offset_trimmed | at most 4 mV | 2.39 mV (sample 5) | trim, tt | met from rest, missed after a previous decision (pending) |
-| offset_in_use | at most 4 mV | 23.4 mV (sample 4, R_T) | trim, tt, after a trim cycle that decided high or low | missed (pending) |
-| offset_trimmed_corners (reported) | 4 mV | 11.5 mV ss_cold, 5.6 ff_hot, 3.7 fs_cold, 3.8 sf_hot | trim | reported |
-| offset_untrimmed (reported) | none | 9.2 to 21.9 mV | trim, all corners | reported |
-| access | at most 30 ns | 22.0 ns | access, ss_cold | met |
+| signal | at least 40 mV | 43.3 mV (ss_cold 67.7, sf_hot 65.8, ff_hot 75.8, tt 81.3) | signal, fs_cold sample 2 | met on the schematic, missed on the drawn section (pending) |
+| offset_trimmed | at most 4 mV | 2.98 mV (sample 1) | trim, tt | met |
+| offset_in_use | at most 4 mV | 2.78 mV (sample 3) | trim, tt, after a trim cycle that decided high or low | met |
+| offset_trimmed_corners (reported) | 4 mV | 81.3 mV ss_cold, 6.1 ff_hot, 5.3 fs_cold, 3.3 sf_hot | trim | reported (ss_cold in signoff/pending) |
+| offset_untrimmed (reported) | none | 13.7 to 94.4 mV | trim, all corners | reported |
+| access | at most 30 ns | 22.3 ns | access, ss_cold | met |
 | droop | at most 100 mV | 46.9 mV | droop, ff_hot | met |
 | droop_200us (stretch) | at most 100 mV | 185 mV | droop, ff_hot | missed |
-| energy | at most 8 pJ | 4.97 pJ | energy, tt | met |
-| model_signal | at most 10 mV | 6.3 mV (tt 3.4, ss_cold 4.2, fs_cold 4.8, sf_hot 5.2) | model, ff_hot | met |
+| energy | at most 8 pJ | 5.37 pJ | energy, tt | met |
+| model_signal | at most 10 mV | 5.4 mV (tt 0.8, ss_cold 1.7, fs_cold 4.9, sf_hot 4.2) | model, ff_hot | met |
 | logic_bench | 0 failures | 0 (360 checked reads, 374 cycles) | logic (Icarus, model at nominal parameters) | met |
 | logic_reset | 0 | 0 | reset (Icarus) | met |
 | flow_violations | 0 | 0 | flow, sky130hd | met |
-| flow_slack_slow | at least 0 ns | 0.322 ns | flow, ss -40 C 1.60 V, 5% derate | met |
-| flow_slack_fast | at least 0 ns | 0.287 ns | flow, ff -40 C 1.95 V, 5% derate | met |
+| flow_slack_slow | at least 0 ns | 0.062 ns | flow, ss -40 C 1.60 V, 5% derate | met |
+| flow_slack_fast | at least 0 ns | 0.29 ns | flow, ff -40 C 1.95 V, 5% derate | met |
 | flow_derate | at least 5% | 5% | flow | met |
-| section_area (stretch) | none | 3354.9 um2 in signoff/section.toml, 140 um2 a bit against 23.3 and 17.4 um2 a bit for the chip's 1 and 2 kbyte SRAM macros | | pending in this configuration |
+| section_area (stretch) | none | 3440.2 um2 in signoff/section.toml, 143 um2 a bit against 23.3 and 17.4 um2 a bit for the chip's 1 and 2 kbyte SRAM macros | | pending in this configuration |
 
 The model (model/mldram.sv) is characterised at each corner by model/characterise.tcl within the
 `model` bench, which then runs it on the signal bench's pattern and over the whole array and runs
-the same pattern on the transistors. Its worst-level signal without mismatch is 79.9, 72.2, 71.0,
-54.7 and 61.1 mV at tt, ss_cold, ff_hot, fs_cold and sf_hot against 83.3, 68.0, 77.3, 49.9 and
-66.3 mV on the transistors. Over the whole array (9216 bits, every amplifier's residual offset
+the same pattern on the transistors. Its worst-level signal without mismatch is 79.8, 79.7, 71.6,
+57.1 and 62.7 mV at tt, ss_cold, ff_hot, fs_cold and sf_hot against 80.6, 77.9, 77.0, 52.2 and
+66.9 mV on the transistors. Over the whole array (9216 bits, every amplifier's residual offset
 and every cell's capacitance drawn) no read is wrong at any corner, and the worst cell's
-retention with its line held at the rail that drains it fastest is 140 us at ff_hot (project
+retention with its line held at the rail that drains it fastest is 142 us at ff_hot (project
 row, at least 50 us) and 46 us at sf_hot. The logic bench runs March C- with the data pairs 0
 and 3 and 1 and 2, the test chip's functional order, complement rows, back-to-back cycles, a
 reset in mid-cycle and a break-before-make check at every clock edge around the sequencer and
 the model. The sequencer routes on sky130hd in 108.35 by 108.35 um (doc/plots/flow.png).
 
-signoff/section.toml judges the drawn section (70.0 by 47.9 um, 3354.9 um2, 140 um2 a bit):
+signoff/section.toml judges the drawn section (71.8 by 47.9 um, 3440.2 um2, 143 um2 a bit):
 DRC, LVS and extraction pass for the section and its three blocks, and both planted layout faults
 are caught. Its row, the transfer ratio of a sub-bitline of the extracted section without the word
-line's kick, is 0.221 at ff_hot, 0.245 at tt and 0.272 at ss_cold against the plan's 0.29, and
+line's kick, is 0.219 at ff_hot, 0.243 at tt and 0.273 at ss_cold against the plan's 0.29, and
 stays pending: the drawn sub-bitline is about 30 fF against the plan's 20 fF
 (doc/attempts/transfer_ratio.rst), and the amplifier and precharge pair couple their two inputs
 by 1.81 fF. With the section extracted in place of its schematic (single runs of `signoff sim`
-without mismatch, on the drawing of commit 87bdddd, whose GDS the present scripts repeat), the
-function pattern reads 65 of 72 at ss_cold and 70 at fs_cold, and access is 24.0 ns at ss_cold.
+without mismatch, on the drawing of commit 87bdddd with the amplifier before the resets on GEN),
+the function pattern read 65 of 72 at ss_cold and 70 at fs_cold, and access was 24.0 ns at ss_cold.
 The words bench, the signal pattern followed by every level 0 beside two level 3s and every level 3
-beside two level 0s, gives a worst-level signal of 15.1 mV at tt, 9.1 mV at ff_hot, 30.8 mV at
-fs_cold and 7.1 mV at sf_hot, and at ss_cold reads 101 of its 120 cells right (`make extracted`),
-so the drawn section misses the signal row at every corner. On the schematic the same bench meets
-the row at every corner over five samples, at 41.7 mV at worst (fs_cold, `make words`).
+beside two level 0s, gives a worst-level signal on the present drawing of 9.3 mV at tt, 4.9 mV at
+ff_hot, 21.9 mV at fs_cold and 4.4 mV at sf_hot, and at ss_cold reads 98 of its 120 cells right
+(`make extracted`, no mismatch), so the drawn section misses the signal row at every corner. On the
+schematic with mismatch the same bench gives 62.8 mV at tt, 42.3 mV at fs_cold and 53.7 mV at
+sf_hot, but -23.3 mV at ss_cold in one sample, whose reads were all right (`make words`, some
+samples cut off by the bench's time limit; doc/attempts/signal.rst and signoff/pending).
 signoff/mldram.toml keeps the schematic until the drawn section meets its budget
 (doc/attempts/signal.rst).
 
@@ -129,10 +131,10 @@ Project rows hold the word line driver at its weakest case (fs, VDD 1.62 V, VPP 
 and 85 C: rise 0.74 ns, fall 1.25 ns against 2 ns, full VPP, no static current) and the switch
 control drivers (edges 0.33 ns, skew 75 ps at ss_cold). The transfer ratio of a sub-bitline is
 0.30 at tt (Cbl 22.7 fF with switches, amplifier and estimated wire), the energy's idle supply
-current is 0.41 uA, and the trim LSB at 1.8 V and 27 C is 2.3 to 2.7 mV in section L, 3.6 to
-5.0 mV in C and 4.5 to 5.2 mV in R (tt). The trim figures are those of a converged solution
+current is 0.41 uA, and the trim LSB at 1.8 V and 27 C is 2.8 to 3.3 mV in section L, 4.0 to
+5.1 mV in C and 4.1 to 5.8 mV in R (tt). The trim figures are those of a converged solution
 (relative tolerance 1e-4); the runs before commit cc52f34 took them at the simulator's default
-and carried errors of up to 5.7 mV. The whole CI run took 91.8 CPU-minutes by the shell's `times` and about 14 minutes on 8 cores (doc/cpu_time.rst), within the 200 CPU-minutes that a 2-core machine needs to stay inside CI's 120 minutes. The trim's 25 runs take 34.5 of them, about 1.4 a sample against the plan's 1.5. The same function and signal benches took about twice as long in the CI run of commit 1a3279f (function 41.7 against 20.8 CPU-minutes), so these figures move with the machine's speed. Looser solver tolerances were measured and not used, because
+and carried errors of up to 5.7 mV. The whole CI run took 157.2 CPU-minutes by the shell's `times` (doc/cpu_time.rst, a run that shared the machine with five words bench runs for its first half hour), within the 200 CPU-minutes that a 2-core machine needs to stay inside CI's 120 minutes. From command to last output the trim's 25 runs took 52.2 minutes, at most about 2.1 CPU-minutes a sample against the plan's 1.5, with the trim cycle at a read's 18 steps. Looser solver tolerances were measured and not used, because
 they change the function pattern's reads and the trim's offsets (doc/design_notes.rst).
 Design failures and their fixes are in doc/design_notes.rst, the review findings in
 doc/design_review.rst, the datasheet in doc/datasheet.rst, the signal and trim attempts in

@@ -200,10 +200,12 @@ set pairs {st sc ft0 fc0 ft1 fc1 ft2 fc2 zt zc D DB QB Q bm qm}
 set trunk_pairs {TRIM3 TRIM2 TRIM1 TRIM0 VDD SAPB}
 # the nets that leave through the edge away from the array, on their trunks
 set exits {TRIM3 TRIM2 TRIM1 TRIM0 D DB Q QB}
-# GEN leaves through the edge toward the array, on a trunk this far to the T
-# side of the axis.  The section runs it straight on to the array's GEN line,
-# and this offset keeps that wire clear of the node trunks and lands it
-# between the array's ISO and GEN switch straps.
+# the nets that leave through the edge toward the array, on their trunks
+set array_exits {GEN}
+# GEN's trunk lies this far to the T side of the axis.  The section runs it
+# straight on to the array's GEN line, and this offset keeps that wire clear
+# of the node trunks and lands it between the array's ISO and GEN switch
+# straps.
 set gen_offset 5.55
 
 # x placement about a common axis
@@ -290,7 +292,7 @@ proc channel_index {channel} {
 proc channel_range {net} {
     set indices [lmap channel $::channels($net) {channel_index $channel}]
     if {$net in $::exits} {lappend indices [expr {2 * $::row_count}]}
-    if {$net eq "GEN"} {lappend indices -1}
+    if {$net in $::array_exits} {lappend indices -1}
     return [list [tcl::mathfunc::min {*}$indices] [tcl::mathfunc::max {*}$indices]]
 }
 
@@ -662,7 +664,7 @@ foreach net [array names trunk] {
         via2 $x $ty
     }
     if {$net in $exits} {lappend ys [expr {$height - 0.17}]}
-    if {$net eq "GEN"} {lappend ys 0.17}
+    if {$net in $array_exits} {lappend ys 0.17}
     rect m3 [expr {$x - 0.17}] [expr {[tcl::mathfunc::min {*}$ys] - 0.17}] [expr {$x + 0.17}] [expr {[tcl::mathfunc::max {*}$ys] + 0.17}]
 }
 
@@ -678,7 +680,7 @@ set port_index 0
 foreach net {BLT BLC SAE SAPB GEN TRIM3 TRIM2 TRIM1 TRIM0 WE D DB Q QB VDD VSS} {
     if {$net in $latch_nets} {
         edge_label $net metal1 [expr {$entry($net) - 0.115}] 0 [expr {$entry($net) + 0.115}] 0.3
-    } elseif {$net eq "GEN"} {
+    } elseif {$net in $array_exits} {
         edge_label $net metal3 [expr {$trunk($net) - 0.17}] 0 [expr {$trunk($net) + 0.17}] 0.3
     } elseif {[dict exists $across $net]} {
         set ty [track_y [dict get $across $net] $net]

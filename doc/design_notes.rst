@@ -450,6 +450,12 @@ The section's transfer bench lowered GEN 5 ns before the cell opened, with the l
 With the amplifiers reset on GEN, their tails then rose through the pair while the cell shared, took charge from the lines and gave 0.223 at tt against 0.243 with the resets deleted (``transfer`` bench, tt, extracted).
 The bench now holds the lines with PRE for 35 ns after GEN, as a read does, before the word line rises, and gives 0.243 at tt.
 
+Latch time with no rising loser
+-------------------------------
+
+With the output stages' latch-gated PMOS on VDD, section R's losing output at ss_cold never rose past 10% of the supply after SAE, so the latch deck's measure of its last fall through 10% found no crossing and stopped the model bench (CI run of commit 45b394c).
+The deck now adds the supply to each losing output before the enable, so a loser that never rises counts as falling at the enable, and the model bench runs at every corner (``model`` bench, ss_cold, schematic).
+
 Amplifier offsets at ss_cold in use
 -----------------------------------
 
